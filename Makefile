@@ -1,13 +1,9 @@
-# Nutrex: a trimmed bias-current reference hard macro on SKY130.
-#   make        gm/ID tables and FBB-ZTC sizing into build/, the typed-out arrays checked,
-#               the sign-off configuration read
-#   make test   pytest, then `signoff run` on every configuration in signoff/
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sizing netlists test pytest signoff crossings clean
+.PHONY: all tables sizing netlists gds test pytest signoff crossings clean
 
-all: tables sizing netlists
+all: tables sizing netlists gds
 
 tables:
 	$(PYTHON) design/gmid.py --out build/gmid
@@ -19,18 +15,23 @@ netlists:
 	$(PYTHON) design/gen_arrays.py --check
 	for c in $(CONFIGS); do signoff validate $$c || exit 1; done
 
+gds:
+	$(PYTHON) layout/core.py --out build/gds
+
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Each configuration's verdict is its last line; SIGNOFF FAIL or ERROR exits non-zero.
 signoff:
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
+# two simulations at a time, since the cores are shared
 crossings:
-	@echo "crossings: not built yet (listed on signoff/pending)"; exit 1
+	@mkdir -p build
+	signoff run crossings/crossings.toml -j 2 > build/crossings.log 2>&1; status=$$?; \
+	  tail -n 30 build/crossings.log; exit $$status
 
 clean:
 	rm -rf build

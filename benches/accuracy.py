@@ -1,14 +1,4 @@
-"""accuracy bench: output current error after one trim, over supply, temperature and output.
-
-1. outa at 27 C, 1.8 V, code 32, outputs at 0.65 V: one reading, as on the production tester;
-2. the trim code from nutrex.trim (an error there fails the bench: no clamp);
-3. at that code, .dc temp -40..105 C in 5 C steps and at 27 C, at 1.62, 1.8 and 1.98 V, both outputs held
-   at 0.2 V and at 1.1 V: every point is checked alive (a core in its zero state fails);
-4. figures: iout_err_pct (worst |I - 10 uA|/10 uA over all points and both outputs),
-   tceff_ppm (worst over supplies and outputs of (I_max - I_min)/(I(27 C)*145 K)),
-   supply_sens_pct_v (worst over temperatures and outputs of |I(1.98) - I(1.62)|/(I(1.8)*0.36 V)).
-Run by signoff once per process corner (command bench); exits non-zero when anything fails.
-"""
+"""Accuracy bench: output current error after one trim, over supply, temperature and output."""
 from __future__ import annotations
 
 import sys

@@ -1,12 +1,12 @@
 Nutrex function: untrimmed output currents at codes 32, 0 and 63, outputs at 0.2 and 1.1 V
-* The supply comes through 1 ohm, each trim pin through 1 kOhm from its level, and each output
-* is held by a compliance source of 100 ohm. iout_ua (code 32) is printed for outa and outb at
-* 0.2 V and at 1.1 V; codes 0 and 63 are printed as iout_c0_ua and iout_c63_ua, outa at both
-* voltages. Figures in uA.
 .include ip/nutrex.spice
 .param vo=0.2 tb0=0 tb1=0 tb2=0 tb3=0 tb4=0 tb5=1
+
+* supply
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
+
+* trim pins
 Vt0 p0 0 {tb0*vdd}
 Vt1 p1 0 {tb1*vdd}
 Vt2 p2 0 {tb2*vdd}
@@ -19,13 +19,18 @@ Rt2 p2 t2 1k
 Rt3 p3 t3 1k
 Rt4 p4 t4 1k
 Rt5 p5 t5 1k
+
+* output compliance
 Voa qa 0 {vo}
 Roa outa qa 100
 Vob qb 0 {vo}
 Rob outb qb 100
+
 Xdut vdd 0 outa outb t0 t1 t2 t3 t4 t5 nutrex
 .control
 save i(Voa) i(Vob)
+
+* code 32
 foreach v 0.2 1.1
   alterparam vo = $v
   reset
@@ -35,6 +40,7 @@ foreach v 0.2 1.1
   echo "iout_ua = $&ia"
   echo "iout_ua = $&ib"
 end
+
 * code 0
 alterparam tb5 = 0
 foreach v 0.2 1.1
@@ -44,6 +50,7 @@ foreach v 0.2 1.1
   let ia = i(Voa)*1e6
   echo "iout_c0_ua = $&ia"
 end
+
 * code 63
 alterparam tb0 = 1
 alterparam tb1 = 1

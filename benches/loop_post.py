@@ -1,17 +1,4 @@
-"""Phase margin of the Nutrex reference loop, from the two Tian-probe runs of benches/loop.sp.
-
-For each code c (0, 32, 63) the deck writes into its run folder ($SIGNOFF_DIR):
-    loop_c<c>_v.txt   run 1, voltage injected (Vpr ac 1, Ipr ac 0)
-    loop_c<c>_i.txt   run 2, current injected (Vpr ac 0, Ipr ac 1)
-each a `wrdata` file with wr_singlescale: f, Re V(vg), Im V(vg), Re i(Vpr), Im i(Vpr).
-
-    T(f) = tian_loop_gain(V1, I1, V2, I2),   PM = 180 deg + phase(T) where |T| falls through 1.
-
-Prints, per code: pm_deg (the row's figure, once per code, so the worst code counts),
-pm_c<c>_deg, ugf_c<c>_hz (crossover) and t0_c<c>_db (|T| at the first frequency). Any file
-that is missing or garbled, runs whose frequencies differ, or a loop without a crossover exits
-with status 1 and the reason on stderr.
-"""
+"""Post of the loop bench: phase margin of the reference loop from the Tian-probe runs."""
 from __future__ import annotations
 
 import math

@@ -1,10 +1,11 @@
 Nutrex output match: outa against outb on one mismatch sample, code 32, outputs at 0.65 V
-* out_mismatch_pct = 100*(Ia - Ib)/((Ia + Ib)/2); signoff gives each sample its own seed and
-* takes the sigma over the samples. Supply through 1 ohm, trim pins through 1 kOhm, outputs held
-* by compliance sources through 100 ohm.
 .include ip/nutrex.spice
+
+* supply
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
+
+* trim pins, code 32
 Vt0 p0 0 0
 Vt1 p1 0 0
 Vt2 p2 0 0
@@ -17,10 +18,13 @@ Rt2 p2 t2 1k
 Rt3 p3 t3 1k
 Rt4 p4 t4 1k
 Rt5 p5 t5 1k
+
+* output compliance
 Voa qa 0 0.65
 Roa outa qa 100
 Vob qb 0 0.65
 Rob outb qb 100
+
 Xdut vdd 0 outa outb t0 t1 t2 t3 t4 t5 nutrex
 .control
 save i(Voa) i(Vob)

@@ -1,10 +1,12 @@
 Nutrex working point at code 32, outputs at 1.1 V
-* Prints the core's working point: V(a), V(b), the ZTC device's drain current and source-
-* junction current (split by its body current), the gate line, the bias nodes, the OTA tail's
-* V_DS and the mirror's V_DS against V_DSsat. Voltages in V, currents in uA.
-.include ip/nutrex.spice
+* Device probes (@m...) need `signoff sim ... --schematic` once the cells are extracted,
+* since extraction renames the devices. i_branch_a_ua reads the same on both.
+
+* supply
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
+
+* trim pins, code 32
 Vt0 p0 0 0
 Vt1 p1 0 0
 Vt2 p2 0 0
@@ -17,35 +19,65 @@ Rt2 p2 t2 1k
 Rt3 p3 t3 1k
 Rt4 p4 t4 1k
 Rt5 p5 t5 1k
+
+* output compliance
 Voa qa 0 1.1
 Roa outa qa 100
 Vob qb 0 1.1
 Rob outb qb 100
-Xdut vdd 0 outa outb t0 t1 t2 t3 t4 t5 nutrex
+
+* top wiring, vss = 0, the mirror's a on a_mirror
+Xztc a b 0 0 nutrex_ztc
+Xrref b 0 0 nutrex_rref
+Xota b a vg vbn vdd 0 nutrex_ota
+Xmirror vdd vg vcas sa sb a_mirror b outa outb nutrex_mirror
+Xtrim vdd 0 vg sa sb t0 t1 t2 t3 t4 t5 nutrex_trim
+Xbias vdd 0 vg vcas vbn nutrex_bias
+Xstart vdd 0 vg vbn vcas nutrex_startup
+Cw_vg vg 0 150f
+Cw_a a 0 20f
+Cw_b b 0 20f
+Cw_sa sa 0 30f
+Cw_sb sb 0 30f
+Cw_oa outa 0 50f
+Cw_ob outb 0 50f
+
+* branch current into node a
+Vprobe_a a_mirror a 0
+
 .control
 op
-let va = v(xdut.a)
-let vb = v(xdut.b)
-let id_ztc = 1e6*(@m.xdut.xztc.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xztc.xm2.msky130_fd_pr__nfet_01v8[id])
-let ij_ztc = 1e6*(@m.xdut.xztc.xm1.msky130_fd_pr__nfet_01v8[ibs] + @m.xdut.xztc.xm2.msky130_fd_pr__nfet_01v8[ibs])
-let vg = v(xdut.vg)
+
+* core
+let va = v(a)
+let vb = v(b)
+let i_branch_a = 1e6*i(Vprobe_a)
+let id_ztc = 1e6*(@m.xztc.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xztc.xm2.msky130_fd_pr__nfet_01v8[id] + @m.xztc.xm3.msky130_fd_pr__nfet_01v8[id])
+let ij_ztc = 1e6*(@m.xztc.xm1.msky130_fd_pr__nfet_01v8[ibs] + @m.xztc.xm2.msky130_fd_pr__nfet_01v8[ibs] + @m.xztc.xm3.msky130_fd_pr__nfet_01v8[ibs])
+
+* mirror
+let vg = v(vg)
 let vsg_mirror = v(vdd) - vg
-let vsd_m1 = v(vdd) - v(xdut.sa)
-let vdsat_m1 = @m.xdut.xmirror.xm1_0.msky130_fd_pr__pfet_01v8[vdsat]
-let vsd_ma = v(vdd) - v(xdut.xmirror.da)
-let vsd_cas_a = v(xdut.xmirror.da) - v(outa)
-let vdsat_cas_a = @m.xdut.xmirror.xmca_0.msky130_fd_pr__pfet_01v8[vdsat]
-let vcas = v(xdut.vcas)
-let vbn = v(xdut.vbn)
-let vds_ota_tail = v(vdd) - v(xdut.xota.tail)
-let ns_start = v(xdut.xstart.ns)
-let st_start = v(xdut.xstart.st)
-let i_start_pull_na = 1e9*@m.xdut.xstart.xmnp.msky130_fd_pr__nfet_01v8[id]
-let i_start_sink_ua = 1e6*@m.xdut.xstart.xmnk1.msky130_fd_pr__nfet_01v8[id]
-let i_start_sense_ua = 1e6*@m.xdut.xstart.xmpsc.msky130_fd_pr__pfet_01v8[id]
+let vsd_m1 = v(vdd) - v(sa)
+let vdsat_m1 = @m.xmirror.xm1_0.msky130_fd_pr__pfet_01v8[vdsat]
+let vsd_ma = v(vdd) - v(xmirror.da)
+let vsd_cas_a = v(xmirror.da) - v(outa)
+let vdsat_cas_a = @m.xmirror.xmca_0.msky130_fd_pr__pfet_01v8[vdsat]
+
+* bias, OTA and start-up
+let vcas = v(vcas)
+let vbn = v(vbn)
+let vds_ota_tail = v(vdd) - v(xota.tail)
+let ns_start = v(xstart.ns)
+let st_start = v(xstart.st)
+let i_start_pull_na = 1e9*@m.xstart.xmnp.msky130_fd_pr__nfet_01v8[id]
+let i_start_sink_ua = 1e6*@m.xstart.xmnk1.msky130_fd_pr__nfet_01v8[id]
+let i_start_sense_ua = 1e6*@m.xstart.xmpsc.msky130_fd_pr__pfet_01v8[id]
 let idd_ua = -1e6*i(Vsup) - 1e6*(i(Voa) + i(Vob))
+
 echo "v_a = $&va"
 echo "v_b = $&vb"
+echo "i_branch_a_ua = $&i_branch_a"
 echo "id_ztc_ua = $&id_ztc"
 echo "ij_ztc_ua = $&ij_ztc"
 echo "vg = $&vg"

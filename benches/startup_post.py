@@ -1,25 +1,4 @@
-"""Post of the start-up bench (benches/startup.sp): t_settle_us per code, after checking the .op.
-
-Reads, in the run folder $SIGNOFF_DIR, for each code 0, 32 and 63:
-  op_cC.txt    one number: outa's current at the .op (supply at {vdd}), A
-  tran_cC.txt  wrdata of i(Voa): time (s), outa's current (A), from t = 0 to >= 60 us
-and run.log, the deck's ngspice log.
-
-Before any time is printed, the final values must be a working core's:
-  (a) outa at the code-32 .op lies within 7.5-12.5 uA (the trim range);
-  (b) outa at each code's .op lies within 3 % of I_op(32) * W_ref(32) / W_ref(c), the trim law
-      (nutrex.trim.w_ref), so each .op is its own code's working point;
-  (c) no .op fell back to a transient operating point ("Transient op started" in run.log).
-A start-up that never releases, or a zero state common to the .op and the transient, fails
-here instead of settling "at once" to its own end value.
-
-Then per code: t_settle = the last time outa lies outside +-1 % of its .op value
-(nutrex.measure.settle_time; never inside gives the stop time). Prints, in us,
-  t_settle_us = X         once per code (each value is judged, the worst counts)
-  t_settle_cC_us = X      per code
-  iop_cC_ua = X           outa at each code's .op, uA
-Any missing or garbled input or failed check: a message on stderr and exit status 1.
-"""
+"""Post of the start-up bench: the .op states checked, then t_settle_us per code."""
 from __future__ import annotations
 
 import os
@@ -83,7 +62,7 @@ def check_log(path) -> None:
 
 
 def check_op(iop_ua: dict[int, float]) -> None:
-    """Checks (a) and (b) of the module docstring on {code: outa at the .op in uA}."""
+    """Fail unless code 32 is a working core and each code follows the trim law from it."""
     missing = [c for c in CODES if c not in iop_ua]
     if missing:
         raise PostError(f"no .op value for code(s) {missing}")
@@ -104,6 +83,7 @@ def figures(run_dir) -> list[tuple[str, float]]:
     d = Path(run_dir)
     check_log(d / "run.log")
     iop = {c: read_op_ua(d / f"op_c{c}.txt") for c in CODES}
+    # a zero state shared by the .op and the transient would settle at once
     check_op(iop)
     settle = {}
     for c in CODES:

@@ -1,10 +1,4 @@
-"""trim bench: the production trim at 27 C, 1.8 V on one mismatch sample.
-
-Measures outa at code 32 (outputs at 0.65 V), takes the code from nutrex.trim, measures outa
-again at that code, and prints trimmed_err_pct = 100*|I - 10 uA|/10 uA (with its sign as
-trimmed_err_signed_pct). signoff runs it once per corner and mismatch sample (command bench);
-it exits non-zero when a simulation or the trim fails.
-"""
+"""Trim bench: the production trim at 27 C, 1.8 V on one mismatch sample."""
 from __future__ import annotations
 
 import sys

@@ -1,23 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID tables for Nutrex, from the kit's SKY130 models (architecture.md section 4).
-
-One DC sweep per device, all lengths in one deck: |VDS| = 0.9 V, VBS = 0, |VGS| 0..1.8 V,
-W = 1 um, nf = 1, as = ad = 0.29*W, ps = pd = 2*(W + 0.29). Operating-point figures are read
-from the BSIM4 instance inside the kit's subcircuit (@m.xl<i>.msky130_fd_pr__<dev>[...]).
-
-Columns (magnitudes, per um of W):
-  L_um, VGS, ID_per_W (A/um), gm_id (1/V), vdsat (V, BSIM4's), ft_hz, gm_gds
-  ft = gm / (2 pi (cgg + cgso + cgdo + cgbo)): intrinsic cgg plus overlaps.
-
-    python3 design/gmid.py [--out build/gmid] [--process tt] [--temp 27]
-
-A length whose model card the kit rejects at a corner (BSIM4 parameter check, e.g.
-pfet_01v8 W=1 L>=6 at ss: Pclm < 0) is left out and named in the CSV's first line; any
-other ngspice failure raises.
-
-Tables go to OUT/<device>.csv (e.g. build/gmid/nfet_01v8.csv); generated, not committed.
-Design scripts use load() and lookup().
-"""
+"""gm/ID tables of the kit's nfet_01v8, pfet_01v8 and pfet_01v8_lvt, into build/gmid."""
 from __future__ import annotations
 
 import argparse
@@ -38,7 +20,7 @@ from nutrex import spice  # noqa: E402
 DEFAULT_OUT = ROOT / "build" / "gmid"
 PREFIX = "sky130_fd_pr__"
 
-# device -> (polarity, lengths in um); the lvt bins start at L = 0.35 um
+# polarity and lengths (um); the lvt bins start at L = 0.35 um
 DEVICES = {
     "nfet_01v8": (+1, (0.15, 0.5, 1.0, 2.0, 4.0, 8.0)),
     "pfet_01v8": (-1, (0.15, 0.5, 1.0, 2.0, 4.0, 8.0)),
@@ -46,12 +28,14 @@ DEVICES = {
 }
 CORNERS = ("tt", "ss", "ff")
 
+# sweep, per um of width
 VDS = 0.9        # |VDS|, V
 VGS_MAX = 1.8    # V
 VGS_STEP = 0.01  # V
 W = 1.0          # um
 DIFF = 0.29      # source/drain diffusion length, um
 
+# magnitudes; ft from cgg plus the overlaps
 COLUMNS = ("L_um", "VGS", "ID_per_W", "gm_id", "vdsat", "ft_hz", "gm_gds")
 _OP = ("id", "gm", "gds", "vdsat", "cgg", "cgso", "cgdo", "cgbo")
 _POSITIVE = ("id", "gm", "gds", "vdsat", "cgg")  # must be non-zero, one sign over a sweep
@@ -137,7 +121,8 @@ def generate(device: str, out: Path = DEFAULT_OUT, process: str = "tt",
             fig = spice.run(deck, work, expect=("npts",))
             break
         except spice.SpiceError:
-            # a size the kit's model card rejects (BSIM4 parameter check) is left out, noted
+            # A length whose model card fails BSIM4's parameter check at this corner (pfet_01v8
+            # L >= 6 um at ss) is left out and named in the table's first line.
             bad = _rejected(work / "deck.log")
             if not bad or not set(bad) <= set(lengths) or len(bad) == len(lengths):
                 raise
@@ -177,7 +162,7 @@ def generate(device: str, out: Path = DEFAULT_OUT, process: str = "tt",
     return path
 
 
-# --- API for the design scripts -------------------------------------------------------------
+# tables for the design scripts
 
 _CACHE: dict[str, tuple[int, dict[float, dict[str, np.ndarray]]]] = {}
 

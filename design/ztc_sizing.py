@@ -1,69 +1,57 @@
-"""FBB-ZTC sizing of Nutrex's core: the body-tied nfet_01v8 against res_high_po.
-
-Method (the FBB-ZTC paper, section III, equations (3) and (4), with V_SB = -V_GS):
-  the loop sets I = I_D(V, T) = V/R(T). For dI/dT = 0 at 27 C the balance voltage V_B solves
-      dI_D/dT |_V = -g_m(V) * V * alpha_R                                (balance condition)
-  where alpha_R = (1/R) dR/dT of the chosen resistor at 27 C (body and head together). Then
-      R      = V_B / I_REF                                                  (eq. 3)
-      (W/L)  = I_REF / I_D,unit(V_B)   (I_D,unit: drain current per unit W/L at V_B)  (eq. 4)
-The kit's device is swept with gate = drain = body at V and the source at 0, so the drain
-current and the body (source-junction) current are read apart. The script prints the drain
-current's ZTC voltage, V_B, R, (W/L)_ZTC and then solves the ideal loop I_D + I_J = V/R(T)
-with the chosen geometry at tt and at ff with res low, giving the junction share
-I_J/(I_D + I_J) of the branch current at 27 and 105 C. The ideal loop here is a design
-calculation; the benches simulate the real circuit.
-
-Usage: python3 design/ztc_sizing.py [--out build/ztc]   (about 30 s, one thread)
-"""
+"""FBB-ZTC sizing of the Nutrex core: ZTC device, replica junction and reference resistor."""
 from __future__ import annotations
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from nutrex import spice  # noqa: E402
+from gen_arrays import SEGMENT_L, SEGMENT_W, SEGMENTS  # noqa: E402
 
-I_REF = 4.85e-6          # per core branch: 2 x 4.85 uA = 9.7 uA at each output, code 32
+I_REF = 4.85e-6
 TEMPS = [-40, -25, -10, 5, 17, 27, 37, 50, 65, 80, 95, 105]
-L_CANDIDATES = [0.8, 1.0, 1.2, 1.5, 2.0, 3.0, 4.0]
-W_SWEEP = 0.42           # finger width of the sweep device: the kit's minimum, um
-W_MIN = 0.42
-DIFF_W = 0.29            # source/drain diffusion length of a contacted strip, um
-# Reference resistor: four segments of res_high_po, w = 1 um (see ip/nutrex_rref.spice).
-RREF_W = 1.0
-RREF_SEGMENTS = 4
+V_START, V_STOP, V_STEP = 0.40, 0.95, 0.001
+STRIP = 0.29
+
+# the design (ip/nutrex_ztc.spice, ip/nutrex_rref.spice)
+ZTC_FINGERS = 3
+ZTC_W = 0.48
+ZTC_L = 2.0
+REPLICA_FINGERS = 1
+REPLICA_W = 0.42
+
+CORNERS = (("tt", "typical"), ("ss", "high"), ("ff", "low"), ("ss", "low"), ("ff", "high"))
+HEAD_TC1, HEAD_TC2, HEAD_TNOM = -430e-6, 12e-6, 30.0
 
 
-def device_lines(w_f: float, l: float, name: str = "XM") -> str:
-    """Two fingers of w_f sharing one middle source; each instance carries half of it."""
-    as_ = w_f * DIFF_W / 2
-    ps = w_f + DIFF_W
-    ad = w_f * DIFF_W
-    pd = 2 * (w_f + DIFF_W)
-    return "\n".join(
-        f"{name}{k} d g s b sky130_fd_pr__nfet_01v8 w={w_f:.4f} l={l} nf=1 "
-        f"as={as_:.4f} ad={ad:.4f} ps={ps:.4f} pd={pd:.4f}" for k in (1, 2))
+def finger(name: str, d: str, g: str, s: str, b: str, w: float, l: float) -> str:
+    """One finger with its own source strip, as drawn."""
+    area = w * STRIP
+    perimeter = 2 * (w + STRIP)
+    return (f"{name} {d} {g} {s} {b} sky130_fd_pr__nfet_01v8 w={w:.4f} l={l} nf=1 "
+            f"as={area:.5f} ad={area:.5f} ps={perimeter:.4f} pd={perimeter:.4f}")
 
 
-def sweep_device(w_f: float, l: float, process: str, res: str, workdir: Path):
-    """I_D(V, T) and I_J(V, T) of the body-tied device, V = 0.40..0.95 V."""
-    workdir.mkdir(parents=True, exist_ok=True)
+def sweep_devices(process: str, res: str, workdir: Path, ztc=(ZTC_W, ZTC_L),
+                  replica=(REPLICA_W, ZTC_L)):
+    """Per finger, at V = gate = drain = body: ZTC drain and junction current, replica current."""
     temps = " ".join(str(t) for t in TEMPS)
     deck = spice.kit_header(process, res, res) + f"""
-Vd d 0 0.7
-Eg g 0 d 0 1
-Eb b 0 d 0 1
-Vs s 0 0
-Vbm b bm 0
-{device_lines(w_f, l).replace(' b sky', ' bm sky')}
+Vd d 0 0.6
+Vbm d bm 0
+Vr d dr 0
+{finger("XZ", "d", "d", "0", "bm", *ztc)}
+{finger("XR", "dr", "0", "0", "dr", *replica)}
 .control
 foreach t {temps}
   option temp=$t
-  dc Vd 0.40 0.95 0.002
-  wrdata dev_$t i(Vd) i(Vbm)
+  dc Vd {V_START} {V_STOP} {V_STEP}
+  wrdata device_$t i(Vd) i(Vbm) i(Vr)
 end
 echo "done = 1"
 .endc
@@ -72,158 +60,176 @@ echo "done = 1"
     spice.run(deck, workdir, expect=("done",))
     out = {}
     for t in TEMPS:
-        data = np.loadtxt(workdir / f"dev_{t}")
+        data = np.loadtxt(workdir / f"device_{t}")
         v = data[:, 0]
-        i_d = -data[:, 1]                # drain current, from Vd alone
-        i_j = data[:, 3]                 # body current, flowing into the source junction
-        out[t] = (v, i_d, i_j)
+        i_j = data[:, 3]
+        i_r = data[:, 5]
+        i_d = -data[:, 1] - i_j - i_r
+        out[t] = (v, i_d, i_j, i_r)
     return out
 
 
-def sweep_resistor(process: str, res: str, length: float, workdir: Path):
-    """R(T) of the reference resistor: RREF_SEGMENTS segments of w = RREF_W, each `length`."""
-    workdir.mkdir(parents=True, exist_ok=True)
-    segs = []
-    for k in range(RREF_SEGMENTS):
-        segs.append(f"XR{k} n{k} n{k + 1} 0 sky130_fd_pr__res_high_po w={RREF_W} l={length:.3f}")
+def sweep_segment(process: str, res: str, w: float, l: float, workdir: Path):
+    """R(T) of one res_high_po segment of w and l, and of one twice as long (head split)."""
     temps = " ".join(str(t) for t in TEMPS)
     deck = spice.kit_header(process, res, res) + f"""
-I1 0 n0 1u
-{chr(10).join(segs)}
-Vm n{RREF_SEGMENTS} 0 0
+I1 0 n1 1u
+I2 0 n2 1u
+XR1 n1 0 0 sky130_fd_pr__res_high_po w={w} l={l}
+XR2 n2 0 0 sky130_fd_pr__res_high_po w={w} l={2 * l}
 .control
 let k = 0
 foreach t {temps}
   option temp=$t
   op
-  echo "r_$&k = $&v(n0)"
+  echo "one_$&k = $&v(n1)"
+  echo "two_$&k = $&v(n2)"
   let k = k + 1
 end
 .endc
 .end
 """
-    names = tuple(f"r_{k}" for k in range(len(TEMPS)))
-    fig = spice.run(deck, workdir, expect=names)
-    return {t: fig[n] / 1e-6 for t, n in zip(TEMPS, names)}
+    names = [f"{p}_{k}" for k in range(len(TEMPS)) for p in ("one", "two")]
+    fig = spice.run(deck, workdir, expect=tuple(names))
+    one = np.array([fig[f"one_{k}"] for k in range(len(TEMPS))]) / 1e-6
+    two = np.array([fig[f"two_{k}"] for k in range(len(TEMPS))]) / 1e-6
+    # body on l + 0.247 um, one head per segment
+    body = (two - one) * (l + 0.247) / l
+    head = one - body
+    return one, body, head
 
 
-def ddt(f_lo, f_hi, t_lo=17, t_hi=37):
-    return (f_hi - f_lo) / (t_hi - t_lo)
+def head_what_if(body, head):
+    """Segment R(T) with the head's unverified TC applied."""
+    t = np.array(TEMPS, dtype=float) - HEAD_TNOM
+    return body + head * (1 + HEAD_TC1 * t + HEAD_TC2 * t * t)
+
+
+def solve_loop(dev, r_of_t, n_ztc, n_replica, k_scale=1.0):
+    """Ideal loop: V where n_z (I_D + I_J) = V/R + n_r I_r; returns V and I_REF per temperature."""
+    out = []
+    for idx, t in enumerate(TEMPS):
+        v, i_d, i_j, i_r = dev[t]
+        f = n_ztc * (i_d + i_j) - v / r_of_t[idx] - k_scale * n_replica * i_r
+        cross = np.where((f[:-1] < 0) & (f[1:] >= 0))[0]
+        if not len(cross):
+            out.append((np.nan, np.nan, np.nan))
+            continue
+        i = cross[-1]
+        frac = -f[i] / (f[i + 1] - f[i])
+        vb = v[i] + frac * (v[i + 1] - v[i])
+        ib = vb / r_of_t[idx] + k_scale * n_replica * np.interp(vb, v, i_r)
+        out.append((vb, ib, n_ztc * np.interp(vb, v, i_j)))
+    return np.array(out)
+
+
+def tceff_ppm(currents):
+    i27 = currents[TEMPS.index(27)]
+    return (np.max(currents) - np.min(currents)) / (i27 * 145) * 1e6
+
+
+def drift_pct(currents):
+    i27 = currents[TEMPS.index(27)]
+    return 100 * np.max(np.abs(currents / i27 - 1))
 
 
 def ztc_voltage(dev):
-    """V where dI_D/dT = 0 at 27 C (central difference over 17..37 C)."""
+    """V where dI_D/dT = 0 at 27 C."""
     v = dev[27][0]
-    d = ddt(dev[17][1], dev[37][1])
-    idx = np.where((d[:-1] > 0) & (d[1:] <= 0))[0]
-    if not len(idx):
+    d = (dev[37][1] - dev[17][1]) / 20
+    cross = np.where((d[:-1] > 0) & (d[1:] <= 0))[0]
+    if not len(cross):
         raise RuntimeError("no ZTC point in the sweep")
-    i = idx[0]
+    i = cross[0]
     return v[i] - d[i] * (v[i + 1] - v[i]) / (d[i + 1] - d[i])
 
 
 def balance_voltage(dev, alpha_r):
-    """V_B where dI_D/dT = -g_m V alpha_R at 27 C."""
-    v, i_d, _ = dev[27]
+    """V_B where dI_D/dT = -g_m V alpha_R at 27 C (FBB-ZTC paper, section III)."""
+    v, i_d = dev[27][0], dev[27][1]
     gm = np.gradient(i_d, v)
-    f = ddt(dev[17][1], dev[37][1]) + gm * v * alpha_r
-    idx = np.where((f[:-1] > 0) & (f[1:] <= 0))[0]
-    if not len(idx):
+    f = (dev[37][1] - dev[17][1]) / 20 + gm * v * alpha_r
+    cross = np.where((f[:-1] > 0) & (f[1:] <= 0))[0]
+    if not len(cross):
         raise RuntimeError("no balance point in the sweep")
-    i = idx[0]
-    return v[i] - f[i] * (v[i + 1] - v[i]) / (f[i + 1] - f[i]), gm
+    i = cross[0]
+    return v[i] - f[i] * (v[i + 1] - v[i]) / (f[i + 1] - f[i]), np.interp(v[i], v, gm)
 
 
-def solve_loop(dev, r_of_t, with_junction=True):
-    """Ideal loop: V where I_D + I_J = V/R(T) (the non-zero solution), per temperature."""
-    out = {}
-    for t in TEMPS:
-        v, i_d, i_j = dev[t]
-        tot = i_d + (i_j if with_junction else 0.0)
-        f = tot - v / r_of_t[t]
-        idx = np.where((f[:-1] < 0) & (f[1:] >= 0))[0]
-        if not len(idx):
-            out[t] = None
-            continue
-        i = idx[-1]
-        frac = -f[i] / (f[i + 1] - f[i])
-        vb = v[i] + frac * (v[i + 1] - v[i])
-        ib = vb / r_of_t[t]
-        ij = np.interp(vb, v, i_j)
-        out[t] = (vb, ib, ij)
-    return out
+def corner_data(process, res, out):
+    tag = f"{process}_{res}"
+    dev = sweep_devices(process, res, out / f"device_{tag}")
+    seg = sweep_segment(process, res, SEGMENT_W, SEGMENT_L, out / f"segment_{tag}")
+    return dev, seg
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", default="build/ztc")
-    args = ap.parse_args(argv)
+    parser = argparse.ArgumentParser(description="size the FBB-ZTC core")
+    parser.add_argument("--out", default="build/ztc")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
+    parser.add_argument("--scan", action="store_true", help="also print TCeff against k")
+    args = parser.parse_args(argv)
     out = Path(args.out)
 
-    # Resistor TC at 27 C, from a 100 um segment set (the head share is what length sets).
-    r_probe = sweep_resistor("tt", "typical", 100.0, out / "rprobe")
-    alpha_r = (r_probe[37] - r_probe[17]) / (20 * r_probe[27])
-    print(f"res_high_po, {RREF_SEGMENTS} x w={RREF_W} um: alpha_R(27 C) = {alpha_r * 1e6:.1f} ppm/K")
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        data = dict(zip(CORNERS, pool.map(lambda c: corner_data(*c, out), CORNERS)))
 
-    rows = []
-    for l in L_CANDIDATES:
-        dev = sweep_device(W_SWEEP, l, "tt", "typical", out / f"sweep_L{l}")
-        v_ztc = ztc_voltage(dev)
-        v_b, gm = balance_voltage(dev, alpha_r)
-        v = dev[27][0]
-        i_d_b = np.interp(v_b, v, dev[27][1])
-        i_j_b = np.interp(v_b, v, dev[27][2])
-        wl_unit = 2 * W_SWEEP / l
-        wl = I_REF / (i_d_b / wl_unit)
-        # junction current at V_B and 105 C, scaled to the sized device (per unit W)
-        w_total = wl * l
-        i_j_105 = np.interp(v_b, v, dev[105][2]) * w_total / (2 * W_SWEEP)
-        i_d_105 = np.interp(v_b, v, dev[105][1]) * w_total / (2 * W_SWEEP)
-        share27 = (i_j_b * w_total / (2 * W_SWEEP)) / I_REF
-        rows.append((l, v_ztc, v_b, wl, share27, i_j_105 / (i_j_105 + i_d_105)))
-        print(f"L = {l:4.1f} um (finger W for eq. 4: {wl * l / 2:.3f} um): V_ZTC(I_D) = {v_ztc:.3f} V, V_B = {v_b:.3f} V, "
-              f"(W/L) = {wl:.3f}, R = {v_b / I_REF / 1e3:.1f} kOhm, "
-              f"junction share at V_B: {100 * share27:.2f}% (27 C), "
-              f"{100 * rows[-1][5]:.1f}% of the device current at fixed V_B (105 C)")
+    # sizes at tt
+    dev, (one, body, head) = data[("tt", "typical")]
+    i27 = TEMPS.index(27)
+    alpha_r = (one[TEMPS.index(37)] - one[TEMPS.index(17)]) / (20 * one[i27])
+    head_share = head[i27] / one[i27]
+    v_ztc = ztc_voltage(dev)
+    v_b, gm_unit = balance_voltage(dev, alpha_r)
+    i_unit = np.interp(v_b, dev[27][0], dev[27][1])
+    fingers_eq4 = I_REF / i_unit
+    r_eq3 = v_b / I_REF
+    print(f"res_high_po segment w = {SEGMENT_W} um, l = {SEGMENT_L} um: {one[i27] / 1e3:.3f} kOhm, "
+          f"head share {100 * head_share:.1f} %, alpha_R(27 C) = {alpha_r * 1e6:.0f} ppm/K")
+    print(f"ZTC finger {ZTC_W}/{ZTC_L} um: V_ZTC(I_D) = {v_ztc:.3f} V, V_B = {v_b:.3f} V, "
+          f"eq. (4) gives {fingers_eq4:.2f} fingers (W/L = {fingers_eq4 * ZTC_W / ZTC_L:.3f}), "
+          f"eq. (3) R = {r_eq3 / 1e3:.1f} kOhm")
+    ztc_wl = ZTC_FINGERS * ZTC_W / ZTC_L
 
-    # Chosen L: the lowest junction share at balance, 27 C, among the L whose two fingers
-    # reach the kit's minimum width (a shorter L would need a finger narrower than 0.42 um).
-    feasible = [r for r in rows if r[3] * r[0] / 2 >= W_MIN - 1e-9]
-    if not feasible:
-        raise RuntimeError("no candidate L gives fingers of at least 0.42 um")
-    best = min(feasible, key=lambda r: r[4])
-    l, v_ztc, v_b, wl, _, _ = best
-    w_f = wl * l / 2
-    r_target = v_b / I_REF
-    # segment length from R = RREF_SEGMENTS * (rsh*(l+0.247)/w + head)
-    r1 = sweep_resistor("tt", "typical", 100.0, out / "rprobe")[27]
-    r2 = sweep_resistor("tt", "typical", 200.0, out / "rprobe2")[27]
-    per_um = (r2 - r1) / 100.0      # ohm per um of every segment's length together
-    seg_l = (r_target - (r1 - 100.0 * per_um)) / per_um
-    seg_l = round(seg_l, 1)
-    print(f"chosen: L = {l} um, two fingers of W = {w_f:.3f} um on one shared source; "
-          f"R = {r_target / 1e3:.1f} kOhm = {RREF_SEGMENTS} x res_high_po w={RREF_W} l={seg_l} um")
+    # resistor from the loop at 27 C: I_REF = V/R + k I_J at the chosen W/L
+    v, i_d, i_j, i_r = dev[27]
+    branch = ZTC_FINGERS * (i_d + i_j)
+    v_op = np.interp(I_REF, branch, v)
+    r_loop = v_op / (I_REF - REPLICA_FINGERS * np.interp(v_op, v, i_r))
+    segments_loop = r_loop / one[i27]
+    segments = SEGMENTS
+    k = REPLICA_FINGERS * np.interp(v_op, v, i_r) / (ZTC_FINGERS * np.interp(v_op, v, i_j))
+    gm = ZTC_FINGERS * np.interp(v_op, v, np.gradient(i_d + i_j, v))
+    print(f"chosen: {ZTC_FINGERS} ZTC fingers {ZTC_W}/{ZTC_L} um (W/L = {ztc_wl:.2f}, "
+          f"{ztc_wl / (fingers_eq4 * ZTC_W / ZTC_L):.2f} x eq. (4)), {REPLICA_FINGERS} replica "
+          f"finger(s) of W = {REPLICA_W} um, {segments} segments ({segments * one[i27] / 1e3:.1f} kOhm; "
+          f"the loop at 27 C asks for {segments_loop:.1f})")
+    print(f"  at 27 C, tt: V(a) = {v_op:.3f} V, k = {k:.3f}, 1/(g_m R) = {1 / (gm * r_loop):.3f}, "
+          f"junction share {100 * ZTC_FINGERS * np.interp(v_op, v, i_j) / I_REF:.2f} %")
 
-    for process, res in (("tt", "typical"), ("ff", "low")):
-        dev = sweep_device(w_f, l, process, res, out / f"chosen_{process}_{res}")
-        r_t = sweep_resistor(process, res, seg_l, out / f"r_{process}_{res}")
-        sol = solve_loop(dev, r_t)
-        sol_nj = solve_loop(dev, r_t, with_junction=False)
-        print(f"ideal loop at {process}, res {res}:")
-        for t in (-40, 27, 105):
-            if sol[t] is None:
-                print(f"  {t:4d} C: no non-zero solution in 0.40..0.95 V")
+    print("ideal loop, -40..105 C (TCeff ppm/C, largest drift from 27 C in %, V(a) at -40/27/105 C, "
+          "junction share at 105 C):")
+    for (process, res), (dev_c, (one_c, body_c, head_c)) in data.items():
+        for label, seg in (("model", one_c), ("head TC what-if", head_what_if(body_c, head_c))):
+            sol = solve_loop(dev_c, segments * seg, ZTC_FINGERS, REPLICA_FINGERS)
+            cur = sol[:, 1]
+            if np.isnan(cur).any():
+                print(f"  {process} res {res:7s} {label:16s}: no working point at some temperature")
                 continue
-            vb, ib, ij = sol[t]
-            nj = sol_nj[t]
-            nj_txt = f", without junction {nj[1] * 1e6:.3f} uA" if nj else ""
-            print(f"  {t:4d} C: V(a) = {vb:.3f} V, I_REF = {ib * 1e6:.3f} uA, "
-                  f"I_J = {ij * 1e6:.3f} uA, junction share = {100 * ij / ib:.1f}%{nj_txt}")
-        good = [sol[t][1] for t in TEMPS if sol[t]]
-        if len(good) == len(TEMPS):
-            i27 = sol[27][1]
-            tc = (max(good) - min(good)) / (i27 * 145) * 1e6
-            print(f"  TCeff of the ideal loop, -40..105 C: {tc:.0f} ppm/C")
+            print(f"  {process} res {res:7s} {label:16s}: {tceff_ppm(cur):5.0f} ppm/C  "
+                  f"{drift_pct(cur):5.2f} %  I(27 C) = {cur[i27] * 1e6:.3f} uA  V(a) = "
+                  f"{sol[0, 0]:.3f} / {sol[i27, 0]:.3f} / {sol[-1, 0]:.3f} V  "
+                  f"{100 * sol[-1, 2] / cur[-1]:.1f} %")
+
+    if args.scan:
+        print("TCeff (ppm/C) against k, the replica current scaled from the chosen geometry:")
+        scales = np.linspace(0.5, 1.5, 11)
+        for (process, res), (dev_c, (one_c, _, _)) in data.items():
+            row = []
+            for s in scales:
+                cur = solve_loop(dev_c, segments * one_c, ZTC_FINGERS, REPLICA_FINGERS, s)[:, 1]
+                row.append(f"{s * k:.3f}:{tceff_ppm(cur):.0f}" if not np.isnan(cur).any() else "-")
+            print(f"  {process} res {res:7s} " + " ".join(row))
     return 0
 
 

@@ -1,10 +1,4 @@
-"""Bench surroundings for Nutrex's command benches (accuracy, trim).
-
-The macro sits as it does in benches/function.sp: the supply through 1 ohm, each trim pin
-through 1 kOhm from its level, each output held by a compliance source through 100 ohm. The
-decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the corner, seed and cells) and the top
-wiring ip/nutrex.spice, and run in $SIGNOFF_DIR.
-"""
+"""Surroundings and runner of the command benches."""
 from __future__ import annotations
 
 import os

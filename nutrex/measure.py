@@ -1,18 +1,4 @@
-"""Measurements of Nutrex's benches, on numpy arrays.
-
-Each function checks its input and raises MeasureError (a ValueError) on an empty array,
-arrays of unequal length, a nan or inf, or anything that is not numbers: a figure is never
-computed from input that can't be read.
-
-- settle_time        start-up: last time outa lies outside final * (1 +- tol)
-- worst_error_pct    largest |I - target| / target, with its sign and index
-- tceff_ppm          (I_max - I_min) / (I_ref * 145 K) over -40..105 C
-- supply_sens_pct_v  |I(1.98 V) - I(1.62 V)| / (I(1.8 V) * 0.36 V) per temperature, worst
-- check_alive        every point above a floor (no zero state of the core)
-- tian_loop_gain     loop gain T(f) from the two AC runs of a Tian probe
-- phase_margin_deg, unity_freq_hz   from T(f)
-- read_wrdata        ngspice `wrdata` text files
-"""
+"""Measurements of the benches, on numpy arrays."""
 from __future__ import annotations
 
 import math
@@ -67,7 +53,7 @@ def _same_length(**arrays: np.ndarray) -> None:
         raise MeasureError(f"arrays of unequal length: {sizes}")
 
 
-# ---------------------------------------------------------------- start-up
+# start-up
 
 
 def settle_time(t, y, final, tol: float = 0.01) -> float:
@@ -101,7 +87,7 @@ def settle_time(t, y, final, tol: float = 0.01) -> float:
     return float(t[k] + frac * (t[k + 1] - t[k]))
 
 
-# ---------------------------------------------------------------- accuracy
+# accuracy
 
 
 def worst_error_pct(values, target) -> tuple[float, float, int]:
@@ -177,7 +163,7 @@ def check_alive(currents, floor, labels=None) -> None:
     return None
 
 
-# ---------------------------------------------------------------- loop
+# loop
 
 
 def tian_loop_gain(v1, i1, v2, i2) -> np.ndarray:
@@ -260,7 +246,7 @@ def phase_margin_deg(freq, t_gain) -> float:
     return 180.0 + math.degrees(_crossing(freq, t_gain)[1])
 
 
-# ---------------------------------------------------------------- ngspice files
+# ngspice files
 
 
 def read_wrdata(path, ncols: int) -> np.ndarray:

@@ -1,15 +1,4 @@
-"""Run ngspice on the SKY130 kit for Nutrex's design scripts and command benches.
-
-Two ways in:
-- inside a command bench, `signoff` hands over $SIGNOFF_HEADER (models, corner, temperature,
-  seed) and $SIGNOFF_NETLIST (the cells); `bench_prelude()` includes both;
-- outside sign-off (design/*.py), `kit_header()` includes the kit's continuous models at a
-  process, res and cap corner, the same files the kit's combined library names.
-
-`run()` runs one deck (given without a title line: run() writes the title) in batch mode on one thread and returns its printed figures,
-`name = number` lines, as floats. Any ngspice error, a missing figure or an unparsed value
-raises SpiceError: a simulation that fails is never read as a number.
-"""
+"""Runs ngspice on the SKY130 kit for the design scripts and command benches."""
 from __future__ import annotations
 
 import os
@@ -106,6 +95,8 @@ def parse_figures(text: str) -> dict[str, float]:
 def run(deck: str, workdir: str | os.PathLike | None = None, expect: tuple[str, ...] = (),
         timeout: float = 1800.0) -> dict[str, float]:
     """Run `deck` in ngspice (batch, one thread) and return its figures.
+
+    The deck comes without a title line: run() writes one, so a first card is never lost.
 
     `expect` names figures that must be printed as numbers; any of them missing, any ngspice
     error line, a non-zero exit or a time-out raises SpiceError.

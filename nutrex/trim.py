@@ -1,27 +1,4 @@
-"""Production trim of Nutrex: one reading of outa at code 32 in, one code out.
-
-Trim law (architecture, section 4). The trim array widens the reference side of the mirror:
-
-    W_ref(c) = W0 + c * Wu,              W0 = 98 units, Wu = 1 unit, c in 0..63
-    I_out(c) = I_out(32) * W_ref(32) / W_ref(c)
-
-so a higher code gives a lower output current. The reading is outa at 27 C, 1.8 V, code 32,
-in uA. The ideal real-valued code is
-
-    c* = (W_ref(32) * I_out(32) / TARGET - W0) / Wu
-
-and the code returned is the integer whose predicted I_out(c) is nearest TARGET_UA. That
-integer is never clamped: when it falls outside 0..63 (c* below about -0.5 or above about
-63.5) the reading raises OutOfRange. The exact boundary is the current midway between two
-neighbouring codes, which lies within 0.003 code of c* = -0.5 and c* = 63.5.
-
-A reading is a float, an int or a string holding a plain decimal number in uA, optionally
-followed by "uA" ("9.73", "9.73 uA"). Exponents are not accepted, so a value written in
-amperes ("9.73e-6") is garbled, not read as a tiny current.
-
-Command line: `python3 -m nutrex.trim 9.73` prints the code; on any error it prints the
-message to stderr and exits 2.
-"""
+"""Production trim: one reading of outa at code 32 in, one code out."""
 from __future__ import annotations
 
 import math
@@ -29,6 +6,7 @@ import numbers
 import re
 import sys
 
+# trim law: W_ref(c) = W0 + c*Wu, I_out(c) = I_out(32)*W_ref(32)/W_ref(c)
 W0_UNITS = 98
 WU_UNITS = 1
 MIDSCALE = 32
@@ -56,6 +34,8 @@ class OutOfRange(TrimError):
     """The nearest code lies outside 0..63: the part can't be trimmed to target."""
 
 
+# A reading is a plain decimal in uA. An exponent is garbled, so that a value in amperes
+# (9.73e-6) is not read as a tiny current.
 _DECIMAL = re.compile(r"^([+-]?(?:\d+(?:\.\d*)?|\.\d+))\s*(?:uA)?$")
 
 
@@ -102,7 +82,7 @@ def _law(value: float, code: int) -> float:
 
 
 def code_for(reading) -> int:
-    """The code in 0..63 whose predicted outa is nearest TARGET_UA; raises TrimError."""
+    """The code in 0..63 whose predicted outa is nearest TARGET_UA; raises, never clamps."""
     value = parse_reading(reading)
     c_star = (w_ref(MIDSCALE) * value / TARGET_UA - W0_UNITS) / WU_UNITS
     lo = math.floor(c_star)

@@ -1,4 +1,4 @@
-"""design/gmid.py: one table from the kit, plausible and strict on out-of-table requests."""
+"""Tests of design/gmid.py."""
 import os
 import shutil
 import sys

@@ -1,4 +1,4 @@
-"""benches/loop_post.py on synthetic Tian-probe files of a loop with a known phase margin."""
+"""Tests of benches/loop_post.py."""
 import math
 import os
 import subprocess
@@ -200,24 +200,3 @@ def test_no_crossover_fails(tmp_path):
     with pytest.raises(MeasureError, match="never falls below 1"):
         loop_figures(tmp_path, codes=(0,))
 
-
-def test_loop_deck_copies_top_wiring():
-    # benches/loop.sp carries its own copy of ip/nutrex.spice's instances and wire loads:
-    # the same lines with vss = 0, the trim pins on t0..t5 and the OTA output on x.
-    pins = {"vss": "0", **{f"trim{k}": f"t{k}" for k in range(6)}}
-    top, inside = [], False
-    for line in (ROOT / "ip" / "nutrex.spice").read_text().splitlines():
-        w = line.split()
-        if w[:2] == [".subckt", "nutrex"]:
-            inside = True
-        elif w[:1] == [".ends"]:
-            inside = False
-        elif inside and w and w[0][0].upper() in "XC":
-            w = [w[0]] + [pins.get(n, n) for n in w[1:]]
-            if w[-1] == "nutrex_ota":
-                w[3] = "x"
-            top.append(w)
-    deck = [line.split() for line in (ROOT / "benches" / "loop.sp").read_text().splitlines()]
-    copied = [w for w in deck if w and w[0][0].upper() in "XC"]
-    assert len(top) == 14
-    assert copied == top

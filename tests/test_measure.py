@@ -1,4 +1,4 @@
-"""Bench measurements: known answers, both orders of a worst, bad input raises."""
+"""Tests of nutrex.measure."""
 import math
 from pathlib import Path
 
@@ -14,7 +14,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 GARBLED = [[], [1.0, float("nan")], [1.0, float("inf")], ["a", "b"], [True, False], None]
 
 
-# ---------------------------------------------------------------- settle_time
+# settle_time
 
 TAU = 1e-6
 T_FINE = np.linspace(0.0, 20e-6, 20001)
@@ -65,7 +65,7 @@ def test_settle_mismatch_and_order():
         settle_time([0.0, 2.0, 1.0], [1.0, 1.0, 1.0], 1.0)
 
 
-# ---------------------------------------------------------------- worst_error_pct
+# worst_error_pct
 
 def test_worst_error_both_orders():
     assert worst_error_pct([10.2, 9.7, 10.1], 10.0) == pytest.approx((3.0, -3.0, 1))
@@ -88,7 +88,7 @@ def test_worst_error_bad_target(target):
         worst_error_pct([10.0], target)
 
 
-# ---------------------------------------------------------------- tceff_ppm
+# tceff_ppm
 
 TEMPS = np.arange(-40.0, 106.0, 5.0)
 
@@ -127,7 +127,7 @@ def test_tceff_bad_input():
         tceff_ppm([], [], 10.0)
 
 
-# ---------------------------------------------------------------- supply_sens_pct_v
+# supply_sens_pct_v
 
 def test_supply_sens_both_orders():
     lo, nom, hi = [9.99, 10.02], [10.0, 10.0], [10.01, 9.99]
@@ -157,7 +157,7 @@ def test_supply_sens_bad_input():
         supply_sens_pct_v(["x"], [1.0], [1.0])
 
 
-# ---------------------------------------------------------------- check_alive
+# check_alive
 
 def test_check_alive():
     assert check_alive([10.0, 9.0, 11.0], 1.0) is None
@@ -171,7 +171,7 @@ def test_check_alive():
         check_alive([], 1.0)
 
 
-# ---------------------------------------------------------------- Tian probe, analytic
+# Tian probe, analytic
 
 def probe_runs(freq, k_of_s, zx_of_s, zy_of_s):
     """V(x) and i(Vi) of both probe runs, solved from the nodal equations.
@@ -262,7 +262,7 @@ def test_tian_bad_input():
         tian_loop_gain(["a"], [1], [1], [1])
 
 
-# ---------------------------------------------------------------- phase margin
+# phase margin
 
 def poles(t0, *fp):
     def t(f):
@@ -302,7 +302,7 @@ def test_pm_errors():
         unity_freq_hz([], [])
 
 
-# ---------------------------------------------------------------- ngspice
+# ngspice
 
 def test_tian_probe_in_ngspice(tmp_path):
     deck = (CASES / "measure_tian_loop.sp").read_text()
@@ -345,7 +345,7 @@ def test_wrdata_layout_in_ngspice(tmp_path):
         read_wrdata(tmp_path / "ac_default.txt", 5)
 
 
-# ---------------------------------------------------------------- read_wrdata
+# read_wrdata
 
 def test_wrdata_reads_rows(tmp_path):
     p = tmp_path / "ok.txt"

@@ -1,5 +1,4 @@
-"""benches/startup_post.py on synthetic run folders: known settling times, the .op checks,
-missing and garbled files."""
+"""Tests of benches/startup_post.py."""
 import math
 import os
 import subprocess
@@ -73,7 +72,7 @@ def assert_fails(d, word):
     assert word in res.stderr
 
 
-# ---------------------------------------------------------------- known answers
+# known answers
 
 
 def test_known_settling_times(tmp_path):
@@ -132,7 +131,7 @@ def test_transient_off_its_op_value_gives_stop_time(tmp_path):
     assert got[32] == pytest.approx(60.0)
 
 
-# ---------------------------------------------------------------- wrong .op states
+# wrong .op states
 
 
 def test_dead_core_fails(tmp_path):
@@ -176,7 +175,7 @@ def test_transient_op_fallback_fails(tmp_path):
     assert_fails(tmp_path, "Transient op")
 
 
-# ---------------------------------------------------------------- missing and garbled input
+# missing and garbled input
 
 
 @pytest.mark.parametrize("name", ["op_c0.txt", "op_c63.txt", "tran_c32.txt", "run.log"])

@@ -1,4 +1,4 @@
-"""Production trim: known codes from the law, both signs, both range ends, bad readings."""
+"""Tests of the production trim."""
 import subprocess
 import sys
 from pathlib import Path

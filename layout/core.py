@@ -1,0 +1,608 @@
+"""Nutrex core layout in gdstk: one function a drawn cell, each returning its top cell."""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import devices  # noqa: E402,F401
+
+DRAWN = {}
+
+
+def drawn(name):
+    """Register a cell function under the cell's name."""
+    def register(function):
+        DRAWN[name] = function
+        return function
+    return register
+
+
+OTA_BUS = 0.5
+OTA_PITCH = 1.0
+OTA_TRUNK = 0.5
+
+
+OTA_MILLER = 55.0
+
+
+def ota_bus(cell, y, x0, x1):
+    """Horizontal met2 bus centred on y."""
+    return devices.box(cell, "met2", x0, y - OTA_BUS / 2, x1, y + OTA_BUS / 2)
+
+
+def ota_hook(cell, metal, y):
+    """Run a met1 box's centre up or down to the bus at y and drop a via1 on the bus."""
+    x0, y0, x1, y1 = metal
+    centre = (x0 + x1) / 2
+    half = max((x1 - x0) / 2, 0.16)
+    low, high = min(y0, y - OTA_BUS / 2), max(y1, y + OTA_BUS / 2)
+    devices.box(cell, "met1", centre - half, low, centre + half, high)
+    devices.cuts(cell, "via1", centre - half + 0.085, y - OTA_BUS / 2 + 0.085,
+                 centre + half - 0.085, y + OTA_BUS / 2 - 0.085, 0.15, 0.32)
+
+
+def ota_trunk(cell, x, y0, y1, taps):
+    """Vertical met3 line at x from y0 to y1 with a via2 onto the met2 bus at each tap y."""
+    devices.box(cell, "met3", x - OTA_TRUNK / 2, y0, x + OTA_TRUNK / 2, y1)
+    for y in taps:
+        devices.cuts(cell, "via2", x - 0.165, y - 0.165, x + 0.165, y + 0.165, 0.2, 0.4)
+
+
+def ota_ring_tie(cell, x0, x1, y):
+    """Via1 from a met2 bus onto a tap ring side between x0 and x1."""
+    devices.cuts(cell, "via1", x0 + 0.085, y - OTA_BUS / 2 + 0.085,
+                 x1 - 0.085, y + OTA_BUS / 2 - 0.085, 0.15, 0.32)
+
+
+@drawn("nutrex_ota")
+def ota():
+    cell = gdstk.Cell("nutrex_ota")
+    ring = 0.34
+    inset = 0.9
+    left = 0.0
+    # met3 trunk columns
+    west = {"d2": -6.0, "tail": -5.0, "d1": -4.0, "inn": -3.0, "inp": -2.0}
+    width = 46.0
+    east = {"vbp": width + 2.0, "out": width + 3.0}
+    taps = {net: [] for net in list(west) + list(east) + ["vdd", "vss", "vbn"]}
+
+    def line(net, y, x0=left, x1=left + width):
+        if net in west:
+            x0 = west[net] - 0.25
+        if net in east:
+            x1 = east[net] + 0.25
+        ota_bus(cell, y, x0, x1)
+        if net in taps:
+            taps[net].append(y)
+        return y
+
+    # compensation resistor along the bottom
+    resistor_x = west["d2"] - 0.5 + 2.2
+    heads = devices.res_high_po(cell, resistor_x, 0.0, 1.0, 120.0)
+    x0, y0, x1, y1 = heads[0]
+    devices.via_stack(cell, x0, y0, x1, y1, "met1", "met3")
+    devices.box(cell, "met3", west["d2"] - OTA_TRUNK / 2, y0, x1, y1)
+    nz_head = heads[1]
+
+    # nmos block: XM6 and XMB0 (heads down), XM3/XM4 ABBA (heads up)
+    base = 4.0
+    y = base + ring + inset
+    vbn_bus = line("vbn", y + OTA_BUS / 2, x0=west["d2"] - 1.5)
+    d2_gate = line("d2", vbn_bus + OTA_PITCH)
+    row = d2_gate + OTA_BUS / 2 + 0.8
+    strips6, gates6 = devices.mos(cell, "nfet_01v8", left + 2.0, row, 10.0, 1.0, 8, head="bottom")
+    x_b0 = left + 2.0 + devices.mos_span(8, 1.0) + 3.0
+    stripsb, gatesb = devices.mos(cell, "nfet_01v8", x_b0, row, 1.0, 4.0, 1, head="bottom")
+    for gate in gates6:
+        ota_hook(cell, gate, d2_gate)
+    ota_hook(cell, gatesb[0], vbn_bus)
+    band = row + 10.0 + 0.8
+    out_n = line("out", band + OTA_BUS / 2)
+    vss_low = line("vss", out_n + OTA_PITCH)
+    vbp_n = line("vbp", vss_low + OTA_PITCH)
+    vss_high = line("vss", vbp_n + OTA_PITCH)
+    d2_n = line("d2", vss_high + OTA_PITCH)
+    d1_n = line("d1", d2_n + OTA_PITCH)
+    for index, strip in enumerate(strips6):
+        ota_hook(cell, strip, vss_low if index % 2 == 0 else out_n)
+    ota_hook(cell, stripsb[0], vbp_n)
+    ota_hook(cell, stripsb[1], vss_low)
+    row = d1_n + OTA_BUS / 2 + 0.8
+    strips34, gates34 = devices.mos(cell, "nfet_01v8", left + 2.0, row, 5.0, 10.0, 4, head="top")
+    for strip, net in zip(strips34, [d1_n, vss_high, d2_n, vss_high, d1_n]):
+        ota_hook(cell, strip, net)
+    d1_gate = line("d1", row + 5.0 + 0.8 + OTA_BUS / 2)
+    for gate in gates34:
+        ota_hook(cell, gate, d1_gate)
+    top = d1_gate + OTA_BUS / 2 + inset + ring
+    devices.guard_ring(cell, "p", left, base, left + width, top)
+    for y in taps["vss"]:
+        ota_ring_tie(cell, left, left + ring, y)
+        ota_ring_tie(cell, left + width - ring, left + width, y)
+    nmos_top = top
+
+    # input pair: ABBAABBA over BAABBAAB, A = XM1 (inn, d1), B = XM2 (inp, d2)
+    base = nmos_top + 2.0
+    y = base + ring + inset
+    inn_low = line("inn", y + OTA_BUS / 2)
+    inp_low = line("inp", inn_low + OTA_PITCH)
+    row = inp_low + OTA_BUS / 2 + 0.8
+    pair_x = left + (width - devices.mos_span(8, 4.0)) / 2
+    strips2, gates2 = devices.mos(cell, "pfet_01v8_lvt", pair_x, row, 15.0, 4.0, 8, head="bottom")
+    for gate, net in zip(gates2, "BAABBAAB"):
+        ota_hook(cell, gate, inn_low if net == "A" else inp_low)
+    band = row + 15.0 + 0.8
+    d2_low = line("d2", band + OTA_BUS / 2)
+    tail_low = line("tail", d2_low + OTA_PITCH)
+    d1_low = line("d1", tail_low + OTA_PITCH)
+    for strip, net in zip(strips2, [d2_low, tail_low, d1_low, tail_low] * 2 + [d2_low]):
+        ota_hook(cell, strip, net)
+    # n-tap strip between the rows keeps every p-diffusion near a well tie
+    middle = d1_low + OTA_PITCH
+    devices.tap(cell, "n", left + ring, middle - ring / 2, left + width - ring, middle + ring / 2)
+    d1_high = line("d1", d1_low + 2 * OTA_PITCH)
+    tail_high = line("tail", d1_high + OTA_PITCH)
+    d2_high = line("d2", tail_high + OTA_PITCH)
+    row = d2_high + OTA_BUS / 2 + 0.8
+    strips1, gates1 = devices.mos(cell, "pfet_01v8_lvt", pair_x, row, 15.0, 4.0, 8, head="top")
+    for strip, net in zip(strips1, [d1_high, tail_high, d2_high, tail_high] * 2 + [d1_high]):
+        ota_hook(cell, strip, net)
+    y = row + 15.0 + 0.8
+    inn_high = line("inn", y + OTA_BUS / 2)
+    inp_high = line("inp", inn_high + OTA_PITCH)
+    for gate, net in zip(gates1, "ABBAABBA"):
+        ota_hook(cell, gate, inn_high if net == "A" else inp_high)
+    top = inp_high + OTA_BUS / 2 + inset + ring
+    devices.guard_ring(cell, "n", left, base, left + width, top)
+    for y in (tail_low, tail_high):
+        ota_ring_tie(cell, left, left + ring, y)
+        ota_ring_tie(cell, left + width - ring, left + width, y)
+    pair_top = top
+
+    # pmos block: XMT and XMB1 sharing vdd, then the seven load units
+    base = pair_top + 2.0
+    y = base + ring + inset
+    out_p = line("out", y + OTA_BUS / 2)
+    vbp_p = line("vbp", out_p + OTA_PITCH)
+    vdd_p = line("vdd", vbp_p + OTA_PITCH)
+    tail_p = line("tail", vdd_p + OTA_PITCH)
+    row = tail_p + OTA_BUS / 2 + 0.8
+    x_bias = left + 2.0
+    strips_b, gates_b = devices.mos(cell, "pfet_01v8_lvt", x_bias, row, 16.0, 4.0, 2, head="top")
+    x_load = x_bias + devices.mos_span(2, 4.0) + 1.0
+    strips5, gates5 = devices.mos(cell, "pfet_01v8_lvt", x_load, row, 16.0, 4.0, 7, head="top")
+    for strip, net in zip(strips_b, [tail_p, vdd_p, vbp_p]):
+        ota_hook(cell, strip, net)
+    for index, strip in enumerate(strips5):
+        ota_hook(cell, strip, vdd_p if index % 2 == 0 else out_p)
+    vbp_gate = line("vbp", row + 16.0 + 0.8 + OTA_BUS / 2)
+    for gate in gates_b + gates5:
+        ota_hook(cell, gate, vbp_gate)
+    top = vbp_gate + OTA_BUS / 2 + inset + ring
+    devices.guard_ring(cell, "n", left, base, left + width, top)
+    for y in taps["vdd"]:
+        ota_ring_tie(cell, left, left + ring, y)
+        ota_ring_tie(cell, left + width - ring, left + width, y)
+    pmos_top = top
+
+    # trunks
+    for net, x in list(west.items()) + list(east.items()):
+        ys = taps[net]
+        low, high = min(ys), max(ys)
+        if net == "d2":
+            low = heads[0][1]
+        ota_trunk(cell, x, low - 0.25, high + 0.25, ys)
+
+    # miller capacitor, bottom plate (out) joined to the out trunk in met3
+    # right edge just past the resistor's nz head, which the top plate must cover
+    cap_x = max(east["out"] + 4.5, nz_head[2] + 3.0 - OTA_MILLER)
+    cap_y = 6.0
+    devices.cap_mim_m3_1(cell, cap_x, cap_y, OTA_MILLER, OTA_MILLER)
+    devices.box(cell, "met3", cap_x - 2.0, cap_y - 0.2, cap_x, cap_y + OTA_MILLER + 0.2)
+    strap = taps["out"][0]
+    devices.box(cell, "met3", east["out"] - OTA_TRUNK / 2, strap - 1.0, cap_x - 1.0, strap + 1.0)
+
+    # nz: resistor head up to the top plate in met4
+    x0, y0, x1, y1 = nz_head
+    devices.via_stack(cell, x0, y0, x1, y1, "met1", "met4")
+    devices.box(cell, "met4", x0, y0, x1, cap_y + 2.0)
+
+    # tail named for the loop bench's headroom probe
+    devices.net_label(cell, "met3", west["tail"], taps["tail"][0], "tail")
+
+    # ports
+    half = OTA_TRUNK / 2
+    for name, y in (("inn", pair_top - 3.0), ("inp", pair_top - 5.0)):
+        x = west[name]
+        devices.port(cell, "met3", x - half, y, x + half, y + 1.0, name)
+    x = east["out"]
+    devices.port(cell, "met3", x - half, strap + 3.0, x + half, strap + 4.0, "out")
+    x = west["d2"]
+    low, high = vbn_bus - OTA_BUS / 2, vbn_bus + OTA_BUS / 2
+    devices.port(cell, "met2", x - 1.5, low, x - 0.7, high, "vbn")
+    devices.port(cell, "met1", left + 10.0, pmos_top - ring, left + 11.0, pmos_top, "vdd")
+    devices.port(cell, "met1", left + 10.0, 4.0, left + 11.0, 4.0 + ring, "vss")
+    return cell
+
+
+# mirror placement, bottom row first: 1 M1, 2 M2, a MA, b MB, d dummy; rows 2 and 3
+# are rows 1 and 0 turned through 180 degrees, with one M1 finger given to M2 near the centre
+MIRROR_ROWS = (
+    "dab12ababab12abab1ab2abab12abab1ab2abab1ab2abab12abab1ab2abab1ab2ab1abab2ab1ab2abab1ab2ab1d",
+    "dabab2ab1ab2abab1ab2ab1abab2ab1ab2ab1abab2ab1abab2ab1ab2ab1abab2ab1abab21ababab21abab2ab1abd",
+    "dba1ba2baba12bababa12baba1ba2baba1ba2ba1ba2baba2ba2baba1ba2ba1ba2baba1ba2ba1baba2ba1ba2babad",
+    "d1ba2ba1baba2ba1ba2baba1ba2ba1baba2ba1baba21baba2ba1baba2ba1baba21baba2ba1baba21bababa21bad",
+)
+MIRROR_DRAINS = {"1": "sa", "2": "sb", "a": "da", "b": "db"}
+MIRROR_TRACKS = ("sa", "da", "db", "sb")
+
+# finger 0.42/10 drawn upright: source below the gate, drain above
+FINGER_WIDTH = 0.42
+FINGER_LENGTH = 10.0
+FINGER_PITCH = 0.69
+FINGER_END = 0.29
+ROW_PITCH = 13.5
+TRACK_BOTTOM = 10.4
+TRACK_WIDTH = 0.32
+TRACK_PITCH = 0.52
+STRAP_WIDTH = 0.4
+STRAP_PITCH = 0.8
+
+
+def outward(edge, side, near, far):
+    """An interval from near to far beyond an edge, on the left (side -1) or right (+1)."""
+    return tuple(sorted((edge + side * near, edge + side * far)))
+
+
+def track_centre(bottom, index):
+    return bottom + index * TRACK_PITCH + TRACK_WIDTH / 2
+
+
+def drop(cell, x, start, centre):
+    """Li from a contact to a track, and the mcon onto it."""
+    end = centre + 0.085 if centre > start else centre - 0.085
+    devices.box(cell, "li", x + 0.125, start, x + 0.295, end)
+    devices.box(cell, "mcon", x + 0.125, centre - 0.085, x + 0.295, centre + 0.085)
+
+
+def mirror_row(cell, placement, base):
+    """One row of fingers under a shared vg strip, a dummy at each end on its own poly tied
+    to vdd, the n-tap and source rail below and the drain tracks above.
+    Returns the active edges and the vg via boxes at both ends."""
+    active = placement[1:-1]
+    lefts = [(index - (len(active) - 1) / 2) * FINGER_PITCH - FINGER_WIDTH / 2 for index in range(len(active))]
+    first, last = lefts[0], lefts[-1] + FINGER_WIDTH
+    bottom, top = base - FINGER_END, base + FINGER_LENGTH + FINGER_END
+
+    for x, name in zip(lefts, active):
+        devices.box(cell, "diffusion", x, bottom, x + FINGER_WIDTH, top)
+        devices.box(cell, "licon", x + 0.125, bottom + 0.06, x + 0.295, bottom + 0.23)
+        devices.box(cell, "licon", x + 0.125, top - 0.23, x + 0.295, top - 0.06)
+        index = MIRROR_TRACKS.index(MIRROR_DRAINS[name])
+        drop(cell, x, top - 0.31, track_centre(base + TRACK_BOTTOM, index))
+    devices.box(cell, "psdm", first - 0.125, bottom - 0.125, last + 0.125, top + 0.125)
+    devices.box(cell, "poly", first - 0.5, base, last + 0.5, base + FINGER_LENGTH)
+
+    vias = []
+    for edge, side in ((first, -1), (last, 1)):
+        # vg contact column between the active fingers and the dummy
+        column = outward(edge, side, 0.28, 0.45)
+        devices.cuts(cell, "licon", column[0], base + 0.3, column[1], base + 9.7, 0.17, 0.34)
+        devices.box(cell, "li", column[0], base + 0.245, column[1], base + 9.755)
+        npc = outward(edge, side, 0.18, 0.55)
+        devices.box(cell, "npc", npc[0], base + 0.2, npc[1], base + 9.8)
+        devices.cuts(cell, "mcon", column[0], base + 3.9, column[1], base + 6.1, 0.17, 0.36)
+        pad = outward(edge, side, 0.22, 0.51)
+        devices.box(cell, "met1", pad[0], base + 3.8, pad[1], base + 6.2)
+        via = outward(edge, side, 0.29, 0.44)
+        devices.cuts(cell, "via1", via[0], base + 3.9, via[1], base + 6.1, 0.15, 0.32)
+        vias.append((via[0], base + 3.9, via[1], base + 6.1))
+
+        # dummy, gate and drain tied to the source rail
+        dummy = outward(edge, side, 0.9, 1.32)
+        devices.box(cell, "diffusion", dummy[0], bottom, dummy[1], top)
+        poly = outward(edge, side, 0.75, 1.82)
+        devices.box(cell, "poly", poly[0], base, poly[1], base + FINGER_LENGTH)
+        implant = outward(edge, side, 0.775, 1.445)
+        devices.box(cell, "psdm", implant[0], bottom - 0.125, implant[1], top + 0.125)
+        contact = outward(edge, side, 1.025, 1.195)
+        devices.box(cell, "licon", contact[0], bottom + 0.06, contact[1], bottom + 0.23)
+        devices.box(cell, "licon", contact[0], top - 0.23, contact[1], top - 0.06)
+        column = outward(edge, side, 1.6, 1.77)
+        devices.cuts(cell, "licon", column[0], base + 0.3, column[1], base + 9.7, 0.17, 0.34)
+        npc = outward(edge, side, 1.5, 1.87)
+        devices.box(cell, "npc", npc[0], base + 0.2, npc[1], base + 9.8)
+        devices.box(cell, "li", column[0], base - 1.0, column[1], top + 0.02)
+        strap = outward(edge, side, 1.025, 1.77)
+        devices.box(cell, "li", strap[0], top - 0.31, strap[1], top + 0.02)
+
+    # n-tap and source rail
+    devices.tap(cell, "n", first - 1.9, base - 1.0, last + 1.9, base - 0.59)
+    devices.box(cell, "li", first - 1.9, base - 1.0, last + 1.9, base + 0.02)
+    return first, last, vias
+
+
+@drawn("nutrex_mirror")
+def mirror():
+    cell = gdstk.Cell("nutrex_mirror")
+    rows = [mirror_row(cell, placement, index * ROW_PITCH) for index, placement in enumerate(MIRROR_ROWS)]
+    left = min(first for first, _, _ in rows) - 1.9
+    right = max(last for _, last, _ in rows) + 1.9
+
+    # straps on met2: drains and vdd on the left, vdd on the right
+    straps = {}
+    for index, net in enumerate(MIRROR_TRACKS):
+        edge = left - 0.4 - index * STRAP_PITCH
+        straps[net] = (edge - STRAP_WIDTH, edge)
+    outer = left - 0.4 - (len(MIRROR_TRACKS) - 1) * STRAP_PITCH - STRAP_WIDTH
+    supply_left = (outer - 1.2, outer - 0.4)
+    supply_right = (right + 0.4, right + 1.2)
+
+    # drain tracks of each row, and the cascodes' tracks above the last row
+    tracks = [index * ROW_PITCH + TRACK_BOTTOM for index in range(len(MIRROR_ROWS))]
+    cascode_tracks = (len(MIRROR_ROWS) - 1) * ROW_PITCH + 12.58
+    for bottom in tracks + [cascode_tracks]:
+        end = right if bottom != cascode_tracks else 5.0
+        for index, net in enumerate(MIRROR_TRACKS):
+            y0 = bottom + index * TRACK_PITCH
+            devices.box(cell, "met1", straps[net][0], y0, end, y0 + TRACK_WIDTH)
+            devices.cuts(cell, "via1", straps[net][0] + 0.085, y0 + 0.085, straps[net][1] - 0.085, y0 + TRACK_WIDTH - 0.085, 0.15, 0.32)
+
+    # source rails
+    for index in range(len(MIRROR_ROWS)):
+        y0, y1 = index * ROW_PITCH - 1.0, index * ROW_PITCH - 0.1
+        devices.box(cell, "met1", supply_left[0], y0, supply_right[1], y1)
+        for strap in (supply_left, supply_right):
+            devices.cuts(cell, "via1", strap[0] + 0.085, y0 + 0.085, strap[1] - 0.085, y1 - 0.085, 0.15, 0.32)
+
+    # vg straps over the contact columns at both ends of the rows
+    for side in (0, 1):
+        boxes = [row[2][side] for row in rows]
+        x0 = min(b[0] for b in boxes) - 0.085
+        x1 = max(b[2] for b in boxes) + 0.085
+        devices.box(cell, "met2", x0, -2.0 if side == 0 else boxes[0][1] - 0.1, x1, boxes[-1][3] + 0.1)
+        if side == 0:
+            devices.port(cell, "met2", x0, -2.0, x1, -1.4, "vg")
+
+    # cascodes: sources down to the tracks, drains up on met2
+    base = cascode_tracks + 3 * TRACK_PITCH + TRACK_WIDTH + 0.6
+    units = ((1, ("a", "sa")), (2, ("da", "outa", "da")), (2, ("db", "outb", "db")), (1, ("sb", "b")))
+    width = sum(devices.mos_span(fingers, 0.5) for fingers, _ in units) + 3 * 1.0
+    x = -width / 2
+    heads = []
+    for fingers, nets in units:
+        strips, gates = devices.mos(cell, "pfet_01v8", x, base, 4.0, 0.5, fingers, head="top")
+        heads += gates
+        for strip, net in zip(strips, nets):
+            centre = (strip[0] + strip[2]) / 2
+            if net in MIRROR_TRACKS:
+                drop(cell, centre - 0.21, base + 0.1, track_centre(cascode_tracks, MIRROR_TRACKS.index(net)))
+            else:
+                devices.via_stack(cell, centre - 0.16, base + 2.8, centre + 0.16, base + 3.9, "met1", "met2")
+                devices.box(cell, "met2", centre - 0.16, base + 2.8, centre + 0.16, base + 6.4)
+                devices.port(cell, "met2", centre - 0.16, base + 5.8, centre + 0.16, base + 6.4, net)
+        x += devices.mos_span(fingers, 0.5) + 1.0
+    devices.box(cell, "met1", heads[0][0], heads[0][1], heads[-1][2], heads[0][3])
+    devices.port(cell, "met1", -width / 2 - 0.8, heads[0][1], heads[0][0], heads[0][3], "vcas")
+
+    # n-taps beside the cascodes, fed from the vdd straps
+    for side, strap in ((-1, supply_left), (1, supply_right)):
+        tap = outward(side * width / 2, side, 1.0, 1.41)
+        devices.tap(cell, "n", tap[0], base, tap[1], base + 4.0)
+        devices.box(cell, "met1", min(tap[0], strap[0]), base + 1.5, max(tap[1], strap[1]), base + 2.5)
+        devices.cuts(cell, "via1", strap[0] + 0.085, base + 1.585, strap[1] - 0.085, base + 2.415, 0.15, 0.32)
+
+    # strap lengths and ports
+    for net, strap in straps.items():
+        low = -2.0 if net in ("sa", "sb") else tracks[0]
+        devices.box(cell, "met2", strap[0], low, strap[1], cascode_tracks + 3 * TRACK_PITCH + TRACK_WIDTH)
+        if net in ("sa", "sb"):
+            devices.port(cell, "met2", strap[0], -2.0, strap[1], -1.4, net)
+    for strap in (supply_left, supply_right):
+        devices.box(cell, "met2", strap[0], -2.0, strap[1], base + 2.5)
+    devices.port(cell, "met2", supply_left[0], -2.0, supply_left[1], -1.4, "vdd")
+
+    devices.box(cell, "nwell", left - 0.5, -1.6, right + 0.5, base + 4.8)
+    return cell
+
+
+def ztc_finger(cell, x, y, width, length, tied):
+    """One nfet finger on its own diffusion, gate joined on met1 to the tied strip
+    (0 source, 1 drain); returns the met1 boxes of the free strip and of the gate head."""
+    strips, gates = devices.mos(cell, "nfet_01v8", x, y, width, length, 1, head="top")
+    strip, gate = strips[tied], gates[0]
+    devices.box(cell, "met1", min(strip[0], gate[0]), gate[1], max(strip[2], gate[2]), gate[3])
+    devices.box(cell, "met1", strip[0], strip[1], strip[2], gate[3])
+    return strips[1 - tied], gate
+
+
+def ztc_well(cell, x, y, count, width, length, tied, ring_bus):
+    """Fingers in a row in one deep n-well, the strips tied to their gates on the top bus and
+    the free strips on the bottom bus. Both tap rings take ring_bus ("top" or "bottom"), and
+    the other bus leaves on met2 to the right. Returns the deep n-well box and the met2 end."""
+    ring, clear, gap, bus = 0.34, 0.8, 1.0, 0.4
+    span = devices.mos_span(1, length)
+    inner_width = 2 * clear + count * span + (count - 1) * gap
+    inner_height = 1.2 + width + 1.6
+    # deep n-well edge to the p-tap ring's inner edge
+    margin = 1.03 + 0.4 + ring
+    x1, y1 = x + inner_width + 2 * margin, y + inner_height + 2 * margin
+    well = devices.deep_nwell(cell, x, y, x1, y1)
+    px0, py0, px1, py1 = well[0] + 0.4, well[1] + 0.4, well[2] - 0.4, well[3] - 0.4
+    devices.guard_ring(cell, "p", px0, py0, px1, py1, ring)
+    left, bottom = px0 + ring, py0 + ring
+    right, top = px1 - ring, py1 - ring
+
+    # fingers and buses
+    row = bottom + 1.2
+    low = (bottom + 0.3, bottom + 0.3 + bus)
+    high = (row + width + 0.9, row + width + 0.9 + bus)
+    for index in range(count):
+        finger_x = left + clear + index * (span + gap)
+        free, gate = ztc_finger(cell, finger_x, row, width, length, tied)
+        devices.box(cell, "met1", free[0], low[0], free[2], free[3])
+        centre = (gate[0] + gate[2]) / 2
+        devices.box(cell, "met1", centre - 0.2, gate[1], centre + 0.2, high[1])
+    buses = {"bottom": low, "top": high}
+    for name, (b0, b1) in buses.items():
+        if name == ring_bus:
+            devices.box(cell, "met1", left, b0, right, b1)
+        else:
+            devices.box(cell, "met1", left + 0.3, b0, right - 0.3, b1)
+            devices.via_stack(cell, right - 0.8, b0, right - 0.3, b1, "met1", "met2")
+            devices.box(cell, "met2", right - 0.8, b0, x1 + 1.5, b1)
+            other = (x1 + 1.5, b0, x1 + 1.5, b1)
+
+    # p-tap ring onto the n-tap ring, on the left
+    middle = (py0 + py1) / 2
+    devices.box(cell, "met1", x + 0.2, middle - 0.3, px0, middle + 0.3)
+    return (x, y, x1, y1), other
+
+
+@drawn("nutrex_ztc")
+def ztc():
+    length = 2.0
+    ztc_fingers, ztc_width = 3, 0.48
+    replica_fingers, replica_width = 1, 0.42
+    # deep n-well spacing (dnwell.3) with room
+    spacing = 6.5
+
+    cell = gdstk.Cell("nutrex_ztc")
+    # ztc device: gate joined to the drain, p-well and n-well rings on a
+    ztc_box, source = ztc_well(cell, 0.0, 0.0, ztc_fingers, ztc_width, length, 1, "top")
+    # replica: gate joined to the source, p-well and n-well rings on b
+    replica_x = ztc_box[2] + spacing
+    replica_box, replica_source = ztc_well(cell, replica_x, 0.0, replica_fingers, replica_width,
+                                           length, 0, "bottom")
+
+    # substrate tap on s, which meets vss in the top cell
+    _, s0, _, s1 = source
+    middle = (ztc_box[2] + replica_x) / 2
+    devices.tap(cell, "p", middle - 0.17, 0.0, middle + 0.17, replica_box[3])
+    devices.box(cell, "met2", source[0], s0, middle + 0.25, s1)
+    devices.via_stack(cell, middle - 0.25, s0, middle + 0.25, s1, "met1", "met2")
+    devices.box(cell, "met1", middle - 0.25, s0, middle + 0.25, s1)
+
+    # ports
+    devices.port(cell, "met2", middle - 0.25, s0 - 1.0, middle + 0.25, s0, "s")
+    devices.box(cell, "met2", middle - 0.25, s0 - 1.0, middle + 0.25, s1)
+    _, r0, r1x, r1 = replica_source
+    devices.port(cell, "met2", r1x - 0.5, r0, r1x, r1, "sr")
+    devices.port(cell, "met1", 2.0, ztc_box[1] + 0.2, 3.0, ztc_box[1] + 0.54, "a")
+    devices.port(cell, "met1", replica_x + 2.0, replica_box[1] + 0.2, replica_x + 3.0,
+                 replica_box[1] + 0.54, "b")
+    return cell
+
+
+def rref_pad(cell, head):
+    """Via1 pad at the centre of a resistor head, on the grid; returns its box."""
+    x = devices.snap((head[0] + head[2]) / 2)
+    y = devices.snap((head[1] + head[3]) / 2)
+    devices.via_stack(cell, x - 0.4, y - 0.3, x + 0.4, y + 0.3, "met1", "met2")
+    return (x - 0.4, y - 0.3, x + 0.4, y + 0.3)
+
+
+def rref_link(cell, first, second):
+    """Met1 between two resistor heads."""
+    devices.box(cell, "met1", min(first[0], second[0]), min(first[1], second[1]),
+                max(first[2], second[2]), max(first[3], second[3]))
+
+
+@drawn("nutrex_rref")
+def rref():
+    segments = 129
+    width, length = 1.0, 2.0
+    # odd, so that every column leaves on its right
+    rows = 43
+    row_pitch = width + 0.6
+    # marker end to the outer edge of the segment's rpm
+    reach = 2.28
+    column_pitch = length + 2 * reach + 1.0
+    ring, clear = 0.34, 1.0
+
+    cell = gdstk.Cell("nutrex_rref")
+    columns = -(-segments // rows)
+    heads = []
+    dummies = []
+    for column in range(columns):
+        count = min(rows, segments - column * rows)
+        upward = column % 2 == 0
+        places = range(count) if upward else range(rows - 1, rows - 1 - count, -1)
+        x = reach + column * column_pitch
+        for place in places:
+            heads.append(devices.res_high_po(cell, x, place * row_pitch, width, length))
+        ends = (places[0] - 1, places[-1] + 1) if upward else (places[0] + 1, places[-1] - 1)
+        for place in ends:
+            dummies.append((place, devices.res_high_po(cell, x, place * row_pitch, width, length)))
+        # one rpm and psdm box a column: the segments' own leave slivers under their spacing
+        low, high = min(ends) * row_pitch - 0.29, max(ends) * row_pitch + width + 0.29
+        for layer in ("rpm", "psdm"):
+            devices.box(cell, layer, x - reach, low, x + length + reach, high)
+
+    # series path: each column enters on its left and leaves on its right
+    for index in range(len(heads) - 1):
+        within = index % rows
+        if within == rows - 1:
+            rref_link(cell, heads[index][1], heads[index + 1][0])
+        else:
+            side = 1 if within % 2 == 0 else 0
+            rref_link(cell, heads[index][side], heads[index + 1][side])
+
+    # substrate ring on b
+    left = -clear - ring
+    right = (columns - 1) * column_pitch + length + 2 * reach + clear + ring
+    bottom = -row_pitch - 0.29 - clear - ring
+    top = rows * row_pitch + width + 0.29 + clear + ring
+    devices.guard_ring(cell, "p", left, bottom, right, top, ring)
+
+    # dummies shorted on met2 and tied to b
+    for place, (head_left, head_right) in dummies:
+        pads = [rref_pad(cell, head) for head in (head_left, head_right)]
+        devices.box(cell, "met2", pads[0][0], pads[0][1], pads[1][2], pads[1][3])
+        if place < 0:
+            devices.box(cell, "met1", head_right[0], bottom, head_right[2], head_right[3])
+        elif place >= rows:
+            devices.box(cell, "met1", head_right[0], head_right[1], head_right[2], top)
+        else:
+            devices.box(cell, "met1", head_right[0], head_right[1], right, head_right[3])
+
+    # ports
+    end = heads[-1][1 if (segments - 1) % rows % 2 == 0 else 0]
+    for name, head in (("p", heads[0][0]), ("n", end)):
+        devices.port(cell, "met2", *rref_pad(cell, head), name)
+    devices.port(cell, "met1", left + 2.0, bottom, left + 3.0, bottom + ring, "b")
+    return cell
+
+
+def write(name: str, out: Path) -> Path:
+    top = DRAWN[name]()
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    library.add(top, *top.dependencies(True))
+    path = out / f"{name}.gds"
+    library.write_gds(str(path))
+    return path
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="write the drawn core cells as GDS")
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("cells", nargs="*", help="cells to write (default: every drawn cell)")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    names = args.cells or sorted(DRAWN)
+    unknown = [n for n in names if n not in DRAWN]
+    if unknown:
+        print(f"core.py: not drawn: {' '.join(unknown)}", file=sys.stderr)
+        return 1
+    for name in names:
+        print(write(name, out))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

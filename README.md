@@ -108,4 +108,4 @@ and calls `make` and `make test`.
   (how commands run ngspice).
 - signoff/: nutrex.limits.toml (the locked copy), nutrex.toml and pending.
 - tests/: test_*.py, cases/, faults/*.patch (deliberate test bugs applied to copies).
-- doc/: results.md, review.md, failures.md, design_review.rst.
+- doc/: results.md, failures.md, design_review.rst (the review table).
