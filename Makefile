@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sizing netlists gds test pytest signoff crossings clean
+.PHONY: all tables sizing netlists gds plot test pytest signoff crossings clean
 
 all: tables sizing netlists gds
 
@@ -17,6 +17,10 @@ netlists:
 
 gds:
 	$(PYTHON) layout/core.py --out build/gds
+
+# doc/img/core.png is generated here by layout/plot.py
+plot: gds
+	$(PYTHON) layout/plot.py --gds build/gds --out doc/img/core.png
 
 test: pytest signoff
 

@@ -1,5 +1,4 @@
 Nutrex OTA block bench: open-loop gain, GBW and the phase margin with the loop's beta = 4 (x1 nutrex_ota)
-* vcm = 0.85 is the input headroom case
 .param vcm=0.75 vbelow=1.0 ibn=0.5u
 
 * supply, the OTA's own current in Vidd

@@ -83,12 +83,16 @@ def figures(run_dir) -> list[tuple[str, float]]:
     d = Path(run_dir)
     check_log(d / "run.log")
     iop = {c: read_op_ua(d / f"op_c{c}.txt") for c in CODES}
-    # a zero state shared by the .op and the transient would settle at once
-    check_op(iop)
-    settle = {}
-    for c in CODES:
-        t, i = read_tran_ua(d / f"tran_c{c}.txt")
-        settle[c] = settle_time(t, i, iop[c], tol=SETTLE_TOL) * 1e6
+    tran = {c: read_tran_ua(d / f"tran_c{c}.txt") for c in CODES}
+    # a zero state shared by the .op and the transient would settle at once, so a .op that is
+    # no working core gives every code the stop time: never settled
+    try:
+        check_op(iop)
+    except PostError as exc:
+        print(f"startup_post: {exc}; t_settle is the stop time", file=sys.stderr)
+        settle = {c: tran[c][0][-1] * 1e6 for c in CODES}
+    else:
+        settle = {c: settle_time(*tran[c], iop[c], tol=SETTLE_TOL) * 1e6 for c in CODES}
     out = [("t_settle_us", settle[c]) for c in CODES]
     out += [(f"t_settle_c{c}_us", settle[c]) for c in CODES]
     out += [(f"iop_c{c}_ua", iop[c]) for c in CODES]

@@ -4,9 +4,14 @@ Design review
 The table has one row for each case found in the plan. J, O1–O5, L1–L5 and B1–B5 come from
 its first reading, S1–S4 from its second and R1–R4 from revision 2. Severity is high where the
 case breaks a locked row or stops the part, medium where it spends a budget or hides a fault from
-a bench, low where it only spends a margin. Figures are from the schematic, made by
-``signoff run signoff/nutrex.toml`` in ``.ci/run`` on a clean clone (2026-12-24), unless the row
-names another run.
+a bench, low where it only spends a margin.
+
+Figures are from ``signoff run signoff/nutrex.toml`` of 2026-12-25, with nutrex_ztc,
+nutrex_rref, nutrex_ota and nutrex_mirror extracted from their layouts with capacitance and
+nutrex_trim, nutrex_bias and nutrex_startup as schematics, unless the row names another run.
+Three figures given without corners are at tt, ss_cold and ff_hot in that order.
+``make sizing`` computes the ideal loop from the kit's models, and ``make crossings`` runs
+outside CI on the schematic. The model is not built, so no row has a figure from it.
 
 .. list-table::
    :header-rows: 1
@@ -21,117 +26,143 @@ names another run.
      - The ZTC device's source junction is forward biased by V_GS and carries a large share of
        the branch, most of it at 105 °C.
      - high
-     - None yet. Attempt 1 (smallest shared source, L = 2 µm) is in doc/failures.md, note 1.
-       Attempts 2 and 3, the replica junction on node b and a lower balance point, are not
-       measured yet.
-     - ``make sizing`` at tt gives a share of 8.7 % at 27 °C and 45.6 % at 105 °C. The op bench at
-       tt gives I_J = 0.465 µA, 9.5 % of the branch (README). Accuracy and tceff are on
-       signoff/pending.
+     - A replica junction on node b, one 0.42/2 µm finger with gate and source on sr and its own
+       DNW tied to b, cancels k = 0.309 of the junction current (``make sizing``). The ZTC
+       device is three 0.48/2 µm fingers, each with its own source strip (doc/failures.md, note 1).
+     - ``signoff sim signoff/nutrex.toml op --corner tt --schematic`` gives V(a) = 0.6316 V and
+       I_J = 0.335 µA, 6.9 % of the 4.856 µA branch, and ``make sizing`` gives 55 % at 105 °C at
+       tt. accuracy gives 1.618, 1.188 and 2.001 % against 4 %.
    * - O1
      - The TC balance lies above the ZTC point, so the junction conducts, and the vertical NPN
        is not in the kit's models.
      - high
-     - Junction areas on every device. The NPN is shorted collector to base (S1). The junction
-       share as J.
-     - accuracy at tt gives 17.02 % and 1400 ppm/°C (limits 4 % and 200 ppm/°C).
+     - Junction areas on every device, with the replica and the lower balance point of J. The
+       NPN's collector is tied to its base (S1).
+     - tceff gives 99.7, 141.9 and 154.8 ppm/°C against 200, which misses the 140 ppm/°C design
+       target at ss_cold and ff_hot and the stretch row tceff_100 at all three (signoff/pending,
+       stretch-tceff_100, doc/failures.md note 1). ``make crossings`` gives 276.8 ppm/°C at
+       ff_res_high and 219.3 at ff_hot_low_supply, open on signoff/pending (crossing-tceff).
    * - O2
      - A pfet_01v8 input pair has no headroom above V(a) at 1.62 V, ss, −40 °C.
      - high
-     - pfet_01v8_lvt pair and tail, the pair in weak inversion so that the tail stays saturated.
-     - loop at ss_cold gives the tail V_DS as 0.3195–0.3413 V over codes 0, 32 and 63. The
-       res-low crossing is S2.
+     - pfet_01v8_lvt pair of 8/8 µm in moderate inversion and a tail of two units, 1 µA
+       (doc/failures.md, notes 9 and 10).
+     - loop gives the tail V_SD in the closed loop over codes 0, 32 and 63 as 0.558–0.602,
+       0.171–0.204 and 1.00–1.06 V. The res-low crossing is S2.
    * - O3
      - A start-up that senses node a releases before the loop has gain.
      - high
-     - The start-up senses a PMOS copy of the branch current on vg, through its own cascode on
-       vcas (doc/failures.md, note 5).
-     - startup at the three corners and codes 0, 32 and 63. The worst t_settle is 19.62 µs
-       (ss_cold, code 0), against 20 µs.
+     - The start-up senses a PMOS copy of the branch current on vg through its own cascode on
+       vcas and feeds vbn until that copy passes half its working value (doc/failures.md, note 5).
+     - startup gives the worst t_settle over codes 0, 32 and 63 as 13.58, 12.55 and 18.85 µs
+       against 20 µs. The 15 µs design target is missed at ff_hot, where the schematic gives
+       18.4 µs (doc/failures.md, note 9).
    * - O4
      - A start-up or supply bench passes a core that never started.
      - medium
-     - The start-up bench's final value is the .op of the same netlist, over ≥ 60 µs. The supply
-       bench prints idd_ua only while outa is within 7.5–12.5 µA.
-     - Faults ztc_body_to_source (fails function_tt) and dead_core_startup (fails startup).
-       dead_core_supply is a listed miss on signoff/pending.
+     - The start-up bench's final value is the .op of the same netlist, and it reports the stop
+       time when that .op is no working core or a code is off the trim law. The supply bench
+       prints idd_ua only while outa is within 7.5–12.5 µA.
+     - The fault dead_core_startup fails startup at ff_hot, where the .op finds the zero state,
+       while at tt and ss_cold the dead core still starts in the transient (12.8 and 18.6 µs).
+       dead_core_supply is a listed miss on signoff/pending, and ztc_body_to_source fails the
+       LVS of ``signoff run signoff/nutrex_ztc.toml``.
    * - O5
      - Mirror matching at gm/ID ≈ 10 makes the gate line 15–18 pF against 8 pF.
      - medium
-     - Mirror finger pfet_01v8 0.42/10 µm at gm/ID ≈ 7.9, two trim units a finger (S3).
-     - loop gives the gate line at code 63 as 9.596, 9.929 and 9.128 pF (tt, ss_cold, ff_hot)
-       against 10 pF. match gives σ(A − B) = 0.2648 % at tt over 50 samples.
+     - Mirror fingers are pfet_01v8 0.42/10 µm at gm/ID 7.9, and one finger is two trim units
+       (S3).
+     - loop gives the gate line at code 63 as 9.744, 10.02 and 9.381 pF against the 10 pF
+       budget, 0.2 % over at ss_cold. output_match gives 0.2968 % σ at tt over 50 samples,
+       against 0.5 %.
    * - L1
      - The junction is worst at ss, res low, 1.98 V, 105 °C, outside the locked corners.
      - high
-     - That crossing is in ``make crossings``.
-     - Not run yet. ``make crossings`` will show it (signoff/pending, key crossings).
+     - That crossing is ss_res_low_hot in ``make crossings``.
+     - Open. ``make crossings`` gives a source-junction current of 4.232 µA against a drain
+       current of 1.985 µA there, and accuracy has no figure, since the reading is not
+       trimmable (L2).
    * - L2
      - The res corner reaches the output multiplied by g_m R/(g_m R − 1) and can leave the trim
        range.
      - high
-     - The resistor is sized for an untrimmed output below 10 µA at tt, so that the corners
-       land inside the range. nutrex.trim raises outside 0…63 instead of clamping.
-     - function at the three corners gives 12.42–13 µA at code 0 and 7.647–7.938 µA at
-       code 63. accuracy trims the corners to codes 30, 18 and 47. tests/test_trim.py reads
-       beyond both ends. The crossings are not run yet (``make crossings``).
+     - The resistor is sized for an untrimmed output below 10 µA at tt, and nutrex.trim raises
+       outside 0…63 instead of clamping.
+     - function gives 9.709–9.715 µA at code 32 at tt, 11.93–14.34 µA at code 0 and
+       7.34–8.746 µA at code 63, and accuracy trims to codes 28, 20 and 43. Open at ss with res
+       low, where ``make crossings`` reads 12.835 µA, which needs code 69 (signoff/pending,
+       crossing-ss-res-low, doc/failures.md note 13).
    * - L3
      - A .dc temperature sweep can follow the zero-current state.
      - medium
      - accuracy checks every point alive and fails otherwise (nutrex.measure.check_alive).
-     - tests/test_measure.py and tests/test_accuracy.py. The dead-core patch does not fail
-       accuracy, because ngspice's op finds the live state. It is a listed miss
-       (doc/failures.md, note 8).
+     - tests/test_measure.py. The dead-core patch does not fail accuracy, since ngspice's .op
+       finds the live state at the three corners, and it stays a listed miss (signoff/pending,
+       dead-core-accuracy, doc/failures.md note 8).
    * - L4
      - Code 0 or 63 hides an instability or a failed start-up that code 32 does not show.
      - medium
      - loop, startup and function run codes 0, 32 and 63 and print the worst.
-     - loop gives the worst phase margin as 77.35° (ff_hot, code 63), against 55°. Start-up as
-       O3.
+     - loop is worst at code 63, with 72.41°, 60.19° and 92.53° against 55° and the 60° design
+       target. startup is worst at code 63 at tt and ff_hot and at code 0 at ss_cold (O3,
+       doc/results.md).
    * - L5
      - A model fitted at 27 °C alone, or on α1 alone, misses the sweep's ends by more than 1 %.
      - medium
-     - The model carries α1, α2, the heads, the junction law and the ZTC device's I(V, T).
-     - Not run yet. The model bench will show it (signoff/pending, key model-bench).
+     - The model is to carry α1, α2, the heads, the junction law and the ZTC device's I(V, T).
+       It is not built yet.
+     - Open. The model bench will show it once built (signoff/pending, model-bench and
+       ``nutrex:spec:model_agreement``).
    * - B1
      - The junction's 0.3 % budget line needs V_BS far below the balance.
      - high
-     - As J.
-     - ``make sizing`` at ff, res low, gives a share of 37.9 % at 105 °C (doc/failures.md, note 1).
+     - As J. The replica cancels most of the junction current in the output, in place of a
+       V_BS below the balance.
+     - ``make sizing`` gives a share at 105 °C of 63.7 % at ss, res high, and 46.6 % at ff, res
+       low. The runs give no figure for the junction's own 0.3 % line, and accuracy (J) holds
+       the whole error.
    * - B2
      - The output stack has 0.52 V at 1.62 V with the outputs at 1.1 V.
      - medium
-     - Mirror gm/ID ≈ 7.9 and cascodes pfet_01v8 4/0.5 µm per 5 µA in moderate inversion.
-     - function at ss_cold gives 9.421–9.442 µA with the outputs at 0.2 and 1.1 V, which meets
-       function_corners.
+     - Mirror gm/ID 7.9 and cascodes pfet_01v8 4/0.5 µm per 5 µA.
+     - function at ss_cold gives 9.042–9.062 µA with the outputs at 0.2 and 1.1 V, within
+       function_corners. The op run of J gives the output cascode V_SD as 0.384 V against a
+       V_DSsat of 0.141 V.
    * - B3
      - The reciprocal trim law gives steps of 0.62–1.02 %, and a corner may need more range.
      - medium
-     - Wu = W0/98. A crossing that needs a wider range is listed, not met by larger steps.
-     - tests/test_trim.py (nutrex.trim.step_pct). Function at codes 0 and 63 as L2. The
-       crossings are not run yet (``make crossings``).
+     - W_ref(c) = 98 + c units, so a unit is W0/98. A crossing that needs a wider range is
+       listed, not met by larger steps.
+     - tests/test_trim.py (nutrex.trim.step_pct) and function at codes 0 and 63 (L2). The spread
+       from ss with res low to ff with res high is wider than the range and is listed (L2).
    * - B4
      - Unit mismatch and the V_GS shift with code make the trim law itself err.
      - medium
      - One trim unit is half a mirror finger of the same size, the LSB two fingers in series.
-     - trim over 30 samples gives 0.4723, 0.4906 and 0.402 % (tt, ss_cold, ff_hot), against 1 %.
+     - trim over 30 samples gives 0.4891, 0.599 and 0.48 % against 1 %.
    * - B5
      - A two-stage OTA with an lvt input and ≥ 75 µS of second-stage g_m does not fit 4 µA.
      - low
      - OTA allowance 5 µA.
-     - supply at tt gives 15.44 µA, against 30 µA.
+     - ``signoff sim signoff/nutrex.toml ota --corner tt --schematic`` gives the OTA's supply current as 5.25 µA, over
+       that allowance. supply gives 15.75 µA in total at tt, against 30 µA.
    * - S1
      - With the deep n-well at vdd, the n+ source, the p-well and the DNW form an NPN that is
        forward biased at 105 °C, and no kit model has it.
      - high
-     - The DNW is tied to node a, so the NPN's collector is its base and what it collects
-       returns to node a.
-     - Not run yet. LVS of nutrex_ztc will show the tie in the drawn cell.
+     - The ZTC device's DNW is tied to a and the replica's to b, both drawn with their rings, so
+       each NPN's collector is its base.
+     - LVS of nutrex_ztc matches (``signoff run signoff/nutrex_ztc.toml``), and its block row
+       holds the currents of a and b within 2.3e-6 % of the schematic's devices.
    * - S2
      - The OTA's input headroom is smallest at ss, res low, 1.62 V, −40 °C, which no locked
        corner simulates.
      - medium
-     - That crossing is in ``make crossings``, with the OTA's bench and the trimmed accuracy bench.
-     - Not run yet. ``make crossings`` will show it.
+     - That crossing is ss_res_low_cold in ``make crossings``, with the ota, loop and trimmed
+       accuracy benches.
+     - ``make crossings`` gives the tail V_SD there as 0.1035 V against 0.1 V and an open-loop
+       gain of 79.44 dB. Open, since the untrimmed output is 12.55–12.59 µA, over 12.5 µA, and
+       startup reports the 60 µs stop time (L2).
    * - S3
      - One mirror finger per trim unit makes the gate line three times its budget.
      - medium
@@ -140,34 +171,46 @@ names another run.
    * - S4
      - The start-up bench passes a circuit that settles in a wrong state at codes 0 and 63.
      - medium
-     - benches/startup_post.py fails unless the code-32 .op is a working core's and each
-       code's .op lies within 3 % of the trim law.
-     - tests/test_startup_post.py (a wrong code-63 state, a dead core). doc/failures.md,
-       notes 3 and 5, hold the two circuits that showed it.
+     - benches/startup_post.py gives every code the stop time unless the code-32 .op is a
+       working core's and each code's .op lies within 3 % of the trim law.
+     - tests/test_startup_post.py (a dead core, a wrong code-63 state, codes 0 and 63 swapped).
+       doc/failures.md, notes 3 and 5, hold the two circuits that showed it.
    * - R1
      - The resistor's TC rests on its head share, and the head's own TC is missing from the
        kit's model.
      - medium
-     - α_R is computed from the model and the drawn w and l. Heads stay ≤ 30 % of R. The sizing
-       script prints TCeff with the head's unverified TC applied.
-     - Not run yet. ``make sizing`` and the rref block bench will show it.
+     - 129 res_high_po segments of w = 1, l = 2 µm with heads 29 % of R give α_R = +360 ppm/K
+       in ``make sizing``, which also prints TCeff with the heads' unverified TC applied.
+     - ``make sizing`` gives 97, 138 and 147 ppm/°C at tt, ss res high and ff
+       res low, and 189, 302 and 99 ppm/°C with the heads' −430 ppm/K and +12 ppm/K². The
+       kit's model gives the heads no TC, so no simulation checks the second set.
    * - R2
      - Magic extracts res_high_po with l longer by 0.16 µm, so the extracted R moves against
        the schematic.
      - medium
-     - The rref block bench compares schematic and extracted R at −40, 27 and 105 °C within
-       0.3 %.
-     - Not run yet. The rref block row, extracted, will show it.
+     - layout/devices.res_high_po draws each segment so that Magic's l equals the schematic's
+       2 µm. The rref block bench compares schematic and extracted R at −40, 27 and 105 °C.
+     - The rref row of ``signoff run signoff/nutrex_rref.toml`` gives 6.1e-10, 3.3e-10 and
+       2.1e-10 % against 0.3 %.
    * - R3
      - ext2spice can book the ZTC and replica source junctions on one device, which moves k
        far from its design value.
      - high
-     - The replica's source and gate are on their own port sr, joined to vss only in the top
-       cell. A test sums as and ps per body net of the extracted devices.
-     - Not run yet. The as/ps test on ``signoff extract`` will show it.
+     - The sources s of the ZTC device and sr of the replica are separate ports, joined to vss
+       only in ip/nutrex.spice, and every finger owns its source strip.
+     - tests/test_ztc_junction.py extracts nutrex_ztc with ``signoff extract``, matches its as
+       and ps sums per body net to the schematic's within 2 % and prints k = 0.3059.
    * - R4
      - Magic extracts no ps2dn diode from a drawn DNW, so a schematic holding it does not
        match the layout.
      - medium
-     - The drawn cell and its schematic agree, and the choice is written beside the cell.
-     - Not run yet. LVS of nutrex_ztc will show it.
+     - Neither the drawn DNWs nor the schematic have a ps2dn diode, and the comment beside the
+       cell says so.
+     - LVS of nutrex_ztc, as S1.
+
+Two open items fall outside the cases above. The stretch row psrr_1mhz is missed with
+−17.51, −17.05 and −15.73 dB against 30 dB (signoff/pending, stretch-psrr_1mhz,
+doc/failures.md notes 7 and 10). The mirror's LVS merges parallel fingers and holds their
+width within 1 %, so it misses the layout fault mirror_centroid_slip. That item is a ``tool:``
+row on signoff/pending, and the mirror_ratio row of ``signoff run signoff/nutrex_mirror.toml``
+catches the slip (doc/failures.md, note 12).

@@ -26,7 +26,7 @@ OTA_PITCH = 1.0
 OTA_TRUNK = 0.5
 
 
-OTA_MILLER = 55.0
+OTA_MILLER = 50.0
 
 
 def ota_bus(cell, y, x0, x1):
@@ -56,6 +56,14 @@ def ota_ring_tie(cell, x0, x1, y):
     """Via1 from a met2 bus onto a tap ring side between x0 and x1."""
     devices.cuts(cell, "via1", x0 + 0.085, y - OTA_BUS / 2 + 0.085,
                  x1 - 0.085, y + OTA_BUS / 2 - 0.085, 0.15, 0.32)
+
+
+def ota_ring(cell, kind, left, width, base, top, ring, ties):
+    """Guard ring around a block, tied on both sides to the buses at ties."""
+    devices.guard_ring(cell, kind, left, base, left + width, top)
+    for y in ties:
+        ota_ring_tie(cell, left, left + ring, y)
+        ota_ring_tie(cell, left + width - ring, left + width, y)
 
 
 @drawn("nutrex_ota")
@@ -88,7 +96,7 @@ def ota():
     devices.box(cell, "met3", west["d2"] - OTA_TRUNK / 2, y0, x1, y1)
     nz_head = heads[1]
 
-    # nmos block: XM6 and XMB0 (heads down), XM3/XM4 ABBA (heads up)
+    # nmos block: XM6 and XMB0 (heads down), XM3/XM4 ABBAABBA (heads up)
     base = 4.0
     y = base + ring + inset
     vbn_bus = line("vbn", y + OTA_BUS / 2, x0=west["d2"] - 1.5)
@@ -112,34 +120,31 @@ def ota():
     ota_hook(cell, stripsb[0], vbp_n)
     ota_hook(cell, stripsb[1], vss_low)
     row = d1_n + OTA_BUS / 2 + 0.8
-    strips34, gates34 = devices.mos(cell, "nfet_01v8", left + 2.0, row, 5.0, 10.0, 4, head="top")
-    for strip, net in zip(strips34, [d1_n, vss_high, d2_n, vss_high, d1_n]):
+    strips34, gates34 = devices.mos(cell, "nfet_01v8", left + 2.0, row, 10.0, 4.0, 8, head="top")
+    for strip, net in zip(strips34, [d1_n, vss_high, d2_n, vss_high] * 2 + [d1_n]):
         ota_hook(cell, strip, net)
-    d1_gate = line("d1", row + 5.0 + 0.8 + OTA_BUS / 2)
+    d1_gate = line("d1", row + 10.0 + 0.8 + OTA_BUS / 2)
     for gate in gates34:
         ota_hook(cell, gate, d1_gate)
     top = d1_gate + OTA_BUS / 2 + inset + ring
-    devices.guard_ring(cell, "p", left, base, left + width, top)
-    for y in taps["vss"]:
-        ota_ring_tie(cell, left, left + ring, y)
-        ota_ring_tie(cell, left + width - ring, left + width, y)
+    ota_ring(cell, "p", left, width, base, top, ring, taps["vss"])
     nmos_top = top
 
-    # input pair: ABBAABBA over BAABBAAB, A = XM1 (inn, d1), B = XM2 (inp, d2)
+    # input pair: ABBA over BAAB, A = XM1 (inn, d1), B = XM2 (inp, d2)
     base = nmos_top + 2.0
     y = base + ring + inset
     inn_low = line("inn", y + OTA_BUS / 2)
     inp_low = line("inp", inn_low + OTA_PITCH)
     row = inp_low + OTA_BUS / 2 + 0.8
-    pair_x = left + (width - devices.mos_span(8, 4.0)) / 2
-    strips2, gates2 = devices.mos(cell, "pfet_01v8_lvt", pair_x, row, 15.0, 4.0, 8, head="bottom")
-    for gate, net in zip(gates2, "BAABBAAB"):
+    pair_x = left + (width - devices.mos_span(4, 8.0)) / 2
+    strips2, gates2 = devices.mos(cell, "pfet_01v8_lvt", pair_x, row, 2.0, 8.0, 4, head="bottom")
+    for gate, net in zip(gates2, "BAAB"):
         ota_hook(cell, gate, inn_low if net == "A" else inp_low)
-    band = row + 15.0 + 0.8
+    band = row + 2.0 + 0.8
     d2_low = line("d2", band + OTA_BUS / 2)
     tail_low = line("tail", d2_low + OTA_PITCH)
     d1_low = line("d1", tail_low + OTA_PITCH)
-    for strip, net in zip(strips2, [d2_low, tail_low, d1_low, tail_low] * 2 + [d2_low]):
+    for strip, net in zip(strips2, [d2_low, tail_low, d1_low, tail_low, d2_low]):
         ota_hook(cell, strip, net)
     # n-tap strip between the rows keeps every p-diffusion near a well tie
     middle = d1_low + OTA_PITCH
@@ -148,22 +153,19 @@ def ota():
     tail_high = line("tail", d1_high + OTA_PITCH)
     d2_high = line("d2", tail_high + OTA_PITCH)
     row = d2_high + OTA_BUS / 2 + 0.8
-    strips1, gates1 = devices.mos(cell, "pfet_01v8_lvt", pair_x, row, 15.0, 4.0, 8, head="top")
-    for strip, net in zip(strips1, [d1_high, tail_high, d2_high, tail_high] * 2 + [d1_high]):
+    strips1, gates1 = devices.mos(cell, "pfet_01v8_lvt", pair_x, row, 2.0, 8.0, 4, head="top")
+    for strip, net in zip(strips1, [d1_high, tail_high, d2_high, tail_high, d1_high]):
         ota_hook(cell, strip, net)
-    y = row + 15.0 + 0.8
+    y = row + 2.0 + 0.8
     inn_high = line("inn", y + OTA_BUS / 2)
     inp_high = line("inp", inn_high + OTA_PITCH)
-    for gate, net in zip(gates1, "ABBAABBA"):
+    for gate, net in zip(gates1, "ABBA"):
         ota_hook(cell, gate, inn_high if net == "A" else inp_high)
     top = inp_high + OTA_BUS / 2 + inset + ring
-    devices.guard_ring(cell, "n", left, base, left + width, top)
-    for y in (tail_low, tail_high):
-        ota_ring_tie(cell, left, left + ring, y)
-        ota_ring_tie(cell, left + width - ring, left + width, y)
+    ota_ring(cell, "n", left, width, base, top, ring, (tail_low, tail_high))
     pair_top = top
 
-    # pmos block: XMT and XMB1 sharing vdd, then the seven load units
+    # pmos block: XMB1, XMT1, XMT2 and the seven load units on one diffusion
     base = pair_top + 2.0
     y = base + ring + inset
     out_p = line("out", y + OTA_BUS / 2)
@@ -171,22 +173,15 @@ def ota():
     vdd_p = line("vdd", vbp_p + OTA_PITCH)
     tail_p = line("tail", vdd_p + OTA_PITCH)
     row = tail_p + OTA_BUS / 2 + 0.8
-    x_bias = left + 2.0
-    strips_b, gates_b = devices.mos(cell, "pfet_01v8_lvt", x_bias, row, 16.0, 4.0, 2, head="top")
-    x_load = x_bias + devices.mos_span(2, 4.0) + 1.0
-    strips5, gates5 = devices.mos(cell, "pfet_01v8_lvt", x_load, row, 16.0, 4.0, 7, head="top")
-    for strip, net in zip(strips_b, [tail_p, vdd_p, vbp_p]):
+    x_bias = left + (width - devices.mos_span(10, 4.0)) / 2
+    strips_p, gates_p = devices.mos(cell, "pfet_01v8_lvt", x_bias, row, 16.0, 4.0, 10, head="top")
+    for strip, net in zip(strips_p, [vbp_p, vdd_p, tail_p] + [vdd_p, out_p] * 4):
         ota_hook(cell, strip, net)
-    for index, strip in enumerate(strips5):
-        ota_hook(cell, strip, vdd_p if index % 2 == 0 else out_p)
     vbp_gate = line("vbp", row + 16.0 + 0.8 + OTA_BUS / 2)
-    for gate in gates_b + gates5:
+    for gate in gates_p:
         ota_hook(cell, gate, vbp_gate)
     top = vbp_gate + OTA_BUS / 2 + inset + ring
-    devices.guard_ring(cell, "n", left, base, left + width, top)
-    for y in taps["vdd"]:
-        ota_ring_tie(cell, left, left + ring, y)
-        ota_ring_tie(cell, left + width - ring, left + width, y)
+    ota_ring(cell, "n", left, width, base, top, ring, taps["vdd"])
     pmos_top = top
 
     # trunks

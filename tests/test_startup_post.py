@@ -65,6 +65,14 @@ def settle_of(out):
             if n.startswith("t_settle_c")}
 
 
+def assert_never_settles(d, word):
+    res = run_post(d)
+    assert res.returncode == 0, res.stderr
+    assert word in res.stderr
+    got = settle_of(figures(d))
+    assert got == {c: pytest.approx(60.0) for c in CODES}
+
+
 def assert_fails(d, word):
     res = run_post(d)
     assert res.returncode != 0
@@ -134,30 +142,30 @@ def test_transient_off_its_op_value_gives_stop_time(tmp_path):
 # wrong .op states
 
 
-def test_dead_core_fails(tmp_path):
+def test_dead_core_never_settles(tmp_path):
     write_run(tmp_path, iop={c: 0.0 for c in CODES},
               tran={c: (T, np.zeros_like(T)) for c in CODES})
-    assert_fails(tmp_path, "code-32")
+    assert_never_settles(tmp_path, "code-32")
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
-def test_code32_outside_range_fails(tmp_path, factor):
+def test_code32_outside_range_never_settles(tmp_path, factor):
     write_run(tmp_path, iop={c: LAW[c] * factor for c in CODES})
-    assert_fails(tmp_path, "7.5-12.5")
+    assert_never_settles(tmp_path, "7.5-12.5")
 
 
-def test_code63_at_code32_current_fails(tmp_path):
+def test_code63_at_code32_current_never_settles(tmp_path):
     iop = dict(LAW)
     iop[63] = LAW[32]
     write_run(tmp_path, iop=iop)
-    assert_fails(tmp_path, "code-63")
+    assert_never_settles(tmp_path, "code-63")
 
 
-def test_codes_0_and_63_swapped_fails(tmp_path):
+def test_codes_0_and_63_swapped_never_settles(tmp_path):
     iop = dict(LAW)
     iop[0], iop[63] = LAW[63], LAW[0]
     write_run(tmp_path, iop=iop)
-    assert_fails(tmp_path, "trim law")
+    assert_never_settles(tmp_path, "trim law")
 
 
 def test_law_tolerance_is_3_pct(tmp_path):
@@ -167,7 +175,7 @@ def test_law_tolerance_is_3_pct(tmp_path):
     figures(tmp_path)                                            # inside 3 %: passes
     iop[0] = LAW[0] * 1.035
     write_run(tmp_path, iop=iop)
-    assert_fails(tmp_path, "code-0")
+    assert_never_settles(tmp_path, "code-0")
 
 
 def test_transient_op_fallback_fails(tmp_path):

@@ -3,13 +3,15 @@
 Each note names the run that showed it. "Schematic" means the hand-written netlists in ip/
 simulated with the kit's models, junction areas and estimated wire loads.
 
-## 1. Source-junction share of the ZTC branch over its 0.3 % budget (attempt 1 of 3)
+## 1. Source-junction share of the ZTC branch (attempts 1 and 2)
 
-- Run: `python3 design/ztc_sizing.py` (make sizing), tt and ff/res-low.
+- Run: `python3 design/ztc_sizing.py` (make sizing), tt and ff/res-low, first cut.
 - Seen: the balance voltage V_B is 0.71-0.73 V for every L from 0.8 to 4 um. The forward-biased source junction of the body-tied device carries 8.7 % of the branch at 27 C and 45.6 % at 105 C (tt), and 37.9 % at 105 C (ff, res low), in the ideal loop. That loop's TCeff is 1384 ppm/C (tt). On the whole schematic the accuracy bench gives 17.0 % error and 1400 ppm/C at tt (`signoff sim signoff/nutrex.toml accuracy --corner tt`).
 - Cause: with the body tied to the gate, V_BS = V_GS ≈ 0.7 V forward-biases the n+/p-well junction. Its current grows about 30 times from 27 to 105 C, and it reaches the output divided by (g_m R - 1).
-- Attempt 1 (this geometry): the smallest source, two fingers on one shared middle source, and the shortest L whose fingers reach the kit's 0.42 um minimum (L = 2 um, W = 0.44 um). I_J/I_D scales with L at a fixed V, so shorter is better, but the fingers must not go below 0.42 um.
-- Fix: not yet. Attempts 2 and 3 are the partial replica junction on node b (area ≈ 1/(g_m R) of the ZTC source) and trading the balance point against TC. The rows accuracy, tceff and tceff_100 stay on signoff/pending until then.
+- Attempt 1: the smallest source, two fingers on one shared middle source, and the shortest L whose fingers reach the kit's 0.42 um minimum (L = 2 um, W = 0.44 um). It left the rows above.
+- Attempt 2: a partial replica of the source junction on node b and a lower balance point. Three ZTC fingers of 0.48/2 um (W/L 1.56 times the eq. (4) value) and one replica finger of 0.42/2 um, each finger with its own source strip, give k = 0.31. The resistor is 129 segments of w = 1, l = 2 um, heads 29 % of R, alpha_R = +360 ppm/K. V(a) falls from 0.69 to 0.63 V at tt. The sizing script's ideal loop gives 97, 138 and 147 ppm/C at tt, ss/res-high and ff/res-low, and 247 and 276 ppm/C at ss/res-low and ff/res-high. With the heads' unverified TC applied it gives 189, 302 and 99 ppm/C.
+- Result of attempt 2 on the whole schematic, with the first-cut OTA (`signoff sim signoff/nutrex.toml accuracy --corner C --schematic`): 1.85, 1.46 and 2.11 % and 105, 159 and 149 ppm/C at tt, ss_cold and ff_hot. With the OTA of note 10: 1.62, 1.17 and 2.00 % and 99.6, 141.9 and 154.6 ppm/C. Both rows are met, so no third attempt was made.
+- Left over: TCeff is above the 140 ppm/C design target at ss_cold and ff_hot. The curves show why. The output rises with temperature at ss_cold and falls at ff_hot, so one k and one alpha_R can only split the difference. The slope follows the process shift of the working point, divided by g_m R - 1. The stretch row (100 ppm/C) stays on signoff/pending.
 
 ## 2. Start-up sink: the kit's ss model fails its own parameter check at L = 20 um
 
@@ -56,3 +58,40 @@ simulated with the kit's models, junction areas and estimated wire loads.
 - Run: the dead-core patch (tests/faults/dead-core.patch) on a copy; the startup bench there, and the accuracy bench there at tt.
 - Seen: ngspice's operating point finds the working state even with the start-up circuit removed (the startup bench's .op currents on the copy: 12.998, 9.809 and 7.936 uA at codes 0, 32 and 63, tt). The accuracy bench starts every sweep from an op, so it measures the live circuit: on the copy at tt it gave the same figures as the product (code 30, 17.02 %, 1400 ppm/C, 0.172 %/V; `signoff sim signoff/nutrex.toml accuracy --corner tt` in the patched copy). The startup bench (t_settle 60 us, never settled) and the supply bench (no idd_ua) do catch the fault.
 - Status: a listed miss (signoff/pending, key dead-core-accuracy). The fault entries aim the patch at startup and supply only.
+
+## 9. Start-up beyond 20 us at ff_hot once the core moved
+
+- Run: `signoff sim signoff/nutrex.toml startup --corner C` with the core cells extracted, the new core and the first-cut OTA with its Miller capacitor cut to 6 pF.
+- Seen: t_settle 14.8, 19.3 and 20.2 us at tt, ss_cold and ff_hot (code 63 at ff_hot misses the 20 us limit). At ff_hot the output reached 36 uA at the end of the supply ramp and then decayed with a time constant of about 1.5 us. At ss_cold it swung between 2 and 16 uA for 3 us after the start-up cell released, then climbed at 20 mV/us of gate line.
+- Cause: the OTA's slew rate. Its weak-inversion pair ties the slew rate to the GBW, 0.5 uA / Cc, about 0.08 V/us, so the gate line could follow neither the 0.2 V/us supply ramp nor its own excursions. At ff_hot the loop is also slow, since the hot junction conductance on a and b cuts the loop gain (T0 77 dB against 92 dB at ss_cold).
+- Fix: a moderate-inversion pair (8/8 um), two tail units (1 uA) and a 5 pF Miller capacitor (note 10). On the schematic t_settle is 13.3, 12.2 and 18.4 us at tt, ss_cold and ff_hot, worst code.
+- Left over: hot corners stay slow. With the core extracted t_settle is 13.6, 12.6 and 18.9 us at tt, ss_cold and ff_hot (`signoff run signoff/nutrex.toml`), and the crossing ss with res low at 1.98 V and 105 C gives 19.9 us on the schematic (`make crossings`), just inside the 20 us limit. ff_hot is above the 15 us design target. A smaller capacitor speeds ff_hot (14.0 us at 3.2 pF) but leaves 34 degrees of phase margin at ss_cold, where the loop's crossover is four to six times higher.
+
+## 10. A vdd-referenced second stage was unstable
+
+- Run: `signoff sim signoff/nutrex.toml loop --corner C --schematic` with an nmos-input first stage and a pmos common-source second stage whose nmos loads are biased from vbn.
+- Seen: phase margin 0.2-17.8 degrees at ss_cold and 9.8-31.3 at tt.
+- Cause: vbn comes from a copy of the branch current, so a lower gate line raises vbn, and nmos loads on vbn then pull the gate line lower still. That local loop is positive. The first-cut OTA's pmos loads close the same path with the opposite sign.
+- Fix: the ground-referenced second stage stays, with the pair and capacitor of note 9. The PSRR stretch row stays missed (note 7).
+
+## 11. Miller capacitor left open after it was resized
+
+- Run: `signoff run signoff/nutrex_ota.toml --only drc,lvs` after the capacitor went from 70 to 55 um.
+- Seen: LVS failed, and the extracted netlist held the top plate on a net of its own, so ngspice found a singular matrix in every operating point.
+- Cause: the top plate was drawn from a fixed left edge, and the nulling resistor's strap to it lies at the right end. A smaller plate no longer covered the strap.
+- Fix: layout/core.py places the plate so that its right edge lies 3 um past the resistor's head, whatever its size.
+
+## 12. The mirror's LVS does not see one output finger on the other output
+
+- Run: `signoff run signoff/nutrex_mirror.toml` with tests/faults/mirror-centroid-slip.patch.
+- Seen: LVS matched ("364 devices and 9 ports match") with MA at 129 fingers and MB at 131.
+- Cause: LVS merges parallel fingers and holds each merged width within 1 %, and one finger in 130 is 0.77 %.
+- Status: the LVS item is a `tool:` row on signoff/pending. The mirror's ratio row stands in and catches the slip at tt and ss_cold (1.08 and 1.53 % against 1 %).
+
+## 13. The res-low crossing at ss cannot be trimmed
+
+- Run: `make crossings`, schematic.
+- Seen: at ss with res low the untrimmed output is 12.43-12.59 uA, and the trim reading of 12.84 uA at 27 C and 1.8 V needs code 69.
+- Cause: the res corner reaches the output multiplied by g_m R/(g_m R - 1). The spread between this crossing and ff with res high (7.77 uA) is 1.65:1, wider than the trim range (1.64:1), so no centring of the range holds both.
+- Status: listed on signoff/pending. A wider range needs a smaller W0 and larger steps than the 0.51 % quantisation budget allows.
+
