@@ -105,19 +105,26 @@ def head_what_if(body, head):
     return body + head * (1 + HEAD_TC1 * t + HEAD_TC2 * t * t)
 
 
+def crossing(v, f, rising, which):
+    """V where f changes sign, interpolated; which = 0 the first, -1 the last; None if never."""
+    change = (f[:-1] < 0) & (f[1:] >= 0) if rising else (f[:-1] > 0) & (f[1:] <= 0)
+    found = np.where(change)[0]
+    if not len(found):
+        return None
+    i = found[which]
+    return v[i] - f[i] * (v[i + 1] - v[i]) / (f[i + 1] - f[i])
+
+
 def solve_loop(dev, r_of_t, n_ztc, n_replica, k_scale=1.0):
     """Ideal loop: V where n_z (I_D + I_J) = V/R + n_r I_r; returns V and I_REF per temperature."""
     out = []
     for idx, t in enumerate(TEMPS):
         v, i_d, i_j, i_r = dev[t]
         f = n_ztc * (i_d + i_j) - v / r_of_t[idx] - k_scale * n_replica * i_r
-        cross = np.where((f[:-1] < 0) & (f[1:] >= 0))[0]
-        if not len(cross):
+        vb = crossing(v, f, rising=True, which=-1)
+        if vb is None:
             out.append((np.nan, np.nan, np.nan))
             continue
-        i = cross[-1]
-        frac = -f[i] / (f[i + 1] - f[i])
-        vb = v[i] + frac * (v[i + 1] - v[i])
         ib = vb / r_of_t[idx] + k_scale * n_replica * np.interp(vb, v, i_r)
         out.append((vb, ib, n_ztc * np.interp(vb, v, i_j)))
     return np.array(out)
@@ -136,24 +143,20 @@ def drift_pct(currents):
 def ztc_voltage(dev):
     """V where dI_D/dT = 0 at 27 C."""
     v = dev[27][0]
-    d = (dev[37][1] - dev[17][1]) / 20
-    cross = np.where((d[:-1] > 0) & (d[1:] <= 0))[0]
-    if not len(cross):
+    v_ztc = crossing(v, (dev[37][1] - dev[17][1]) / 20, rising=False, which=0)
+    if v_ztc is None:
         raise RuntimeError("no ZTC point in the sweep")
-    i = cross[0]
-    return v[i] - d[i] * (v[i + 1] - v[i]) / (d[i + 1] - d[i])
+    return v_ztc
 
 
 def balance_voltage(dev, alpha_r):
     """V_B where dI_D/dT = -g_m V alpha_R at 27 C (FBB-ZTC paper, section III)."""
     v, i_d = dev[27][0], dev[27][1]
     gm = np.gradient(i_d, v)
-    f = (dev[37][1] - dev[17][1]) / 20 + gm * v * alpha_r
-    cross = np.where((f[:-1] > 0) & (f[1:] <= 0))[0]
-    if not len(cross):
+    v_b = crossing(v, (dev[37][1] - dev[17][1]) / 20 + gm * v * alpha_r, rising=False, which=0)
+    if v_b is None:
         raise RuntimeError("no balance point in the sweep")
-    i = cross[0]
-    return v[i] - f[i] * (v[i + 1] - v[i]) / (f[i + 1] - f[i]), np.interp(v[i], v, gm)
+    return v_b
 
 
 def corner_data(process, res, out):
@@ -180,7 +183,7 @@ def main(argv=None):
     alpha_r = (one[TEMPS.index(37)] - one[TEMPS.index(17)]) / (20 * one[i27])
     head_share = head[i27] / one[i27]
     v_ztc = ztc_voltage(dev)
-    v_b, gm_unit = balance_voltage(dev, alpha_r)
+    v_b = balance_voltage(dev, alpha_r)
     i_unit = np.interp(v_b, dev[27][0], dev[27][1])
     fingers_eq4 = I_REF / i_unit
     r_eq3 = v_b / I_REF

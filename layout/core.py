@@ -88,6 +88,16 @@ def ota():
             taps[net].append(y)
         return y
 
+    def gate_row(model, x, row, finger_width, count, strip_nets, gate_net):
+        """L = 4 um fingers, heads up, strips hooked to their buses and gates to one new bus."""
+        strips, gates = devices.mos(cell, model, x, row, finger_width, 4.0, count, head="top")
+        for strip, net in zip(strips, strip_nets):
+            ota_hook(cell, strip, net)
+        bus = line(gate_net, row + finger_width + 0.8 + OTA_BUS / 2)
+        for gate in gates:
+            ota_hook(cell, gate, bus)
+        return bus
+
     # compensation resistor along the bottom
     resistor_x = west["d2"] - 0.5 + 2.2
     heads = devices.res_high_po(cell, resistor_x, 0.0, 1.0, 120.0)
@@ -120,12 +130,8 @@ def ota():
     ota_hook(cell, stripsb[0], vbp_n)
     ota_hook(cell, stripsb[1], vss_low)
     row = d1_n + OTA_BUS / 2 + 0.8
-    strips34, gates34 = devices.mos(cell, "nfet_01v8", left + 2.0, row, 10.0, 4.0, 8, head="top")
-    for strip, net in zip(strips34, [d1_n, vss_high, d2_n, vss_high] * 2 + [d1_n]):
-        ota_hook(cell, strip, net)
-    d1_gate = line("d1", row + 10.0 + 0.8 + OTA_BUS / 2)
-    for gate in gates34:
-        ota_hook(cell, gate, d1_gate)
+    d1_gate = gate_row("nfet_01v8", left + 2.0, row, 10.0, 8,
+                       [d1_n, vss_high, d2_n, vss_high] * 2 + [d1_n], "d1")
     top = d1_gate + OTA_BUS / 2 + inset + ring
     ota_ring(cell, "p", left, width, base, top, ring, taps["vss"])
     nmos_top = top
@@ -174,12 +180,8 @@ def ota():
     tail_p = line("tail", vdd_p + OTA_PITCH)
     row = tail_p + OTA_BUS / 2 + 0.8
     x_bias = left + (width - devices.mos_span(10, 4.0)) / 2
-    strips_p, gates_p = devices.mos(cell, "pfet_01v8_lvt", x_bias, row, 16.0, 4.0, 10, head="top")
-    for strip, net in zip(strips_p, [vbp_p, vdd_p, tail_p] + [vdd_p, out_p] * 4):
-        ota_hook(cell, strip, net)
-    vbp_gate = line("vbp", row + 16.0 + 0.8 + OTA_BUS / 2)
-    for gate in gates_p:
-        ota_hook(cell, gate, vbp_gate)
+    vbp_gate = gate_row("pfet_01v8_lvt", x_bias, row, 16.0, 10,
+                        [vbp_p, vdd_p, tail_p] + [vdd_p, out_p] * 4, "vbp")
     top = vbp_gate + OTA_BUS / 2 + inset + ring
     ota_ring(cell, "n", left, width, base, top, ring, taps["vdd"])
     pmos_top = top
