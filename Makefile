@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sizing netlists gds plot test pytest signoff crossings clean
+.PHONY: all tables sizing netlists gds plot test pytest signoff crossings model sweeps noise \
+	mismatch docs clean
 
 all: tables sizing netlists gds
 
@@ -36,6 +37,41 @@ crossings:
 	@mkdir -p build
 	signoff run crossings/crossings.toml -j 2 > build/crossings.log 2>&1; status=$$?; \
 	  tail -n 30 build/crossings.log; exit $$status
+
+# outside CI: the model bench's records at the three corners, and what is made from them
+model:
+	signoff sim signoff/nutrex.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model
+
+sweeps: model noise mismatch
+	day=$$(date -u -r build/model/spec/model/tt/record/model.json +%F); \
+	  $(PYTHON) doc/make_sweeps.py --run build/model \
+	  --stamp "signoff sim signoff/nutrex.toml model, $$day"
+
+# each signoff sim empties its folder, so the three corners run in one call
+noise:
+	signoff sim signoff/nutrex.toml noise --corner tt,ss_cold,ff_hot -j 2 --out build/noise
+	$(PYTHON) doc/make_noise.py build/noise/spec/noise/tt build/noise/spec/noise/ss_cold \
+	  build/noise/spec/noise/ff_hot
+
+# block mismatch samples at tt, two simulations at a time; needs the model record at tt
+# command.txt is written after each run, since signoff empties its folder when it starts
+mismatch: model
+	@mkdir -p build/mismatch
+	for b in ztc rref ota mirror; do \
+	  cmd="signoff sim signoff/nutrex_$$b.toml $$b --corner tt --samples 30 -j 2 --out build/mismatch/$$b"; \
+	  $$cmd > build/mismatch/$$b.log 2>&1 || { tail -n 20 build/mismatch/$$b.log; exit 1; }; \
+	  echo "$$cmd" > build/mismatch/$$b/command.txt; \
+	done
+	$(PYTHON) doc/make_mismatch.py build/mismatch/ztc build/mismatch/rref build/mismatch/ota \
+	  build/mismatch/mirror
+
+# results tables and datasheet plots from the last `make signoff`
+docs:
+	day=$$(date -u -r build/signoff/nutrex/report.json +%F); \
+	  $(PYTHON) doc/make_results.py --run build/signoff/nutrex \
+	    --stamp "signoff run signoff/nutrex.toml, $$day" && \
+	  $(PYTHON) doc/make_plots.py --run build/signoff/nutrex \
+	    --stamp "signoff run signoff/nutrex.toml, $$day"
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ nutrex_rref, nutrex_ota and nutrex_mirror extracted from their layouts with capa
 nutrex_trim, nutrex_bias and nutrex_startup as schematics, unless the row names another run.
 Three figures given without corners are at tt, ss_cold and ff_hot in that order.
 ``make sizing`` computes the ideal loop from the kit's models, and ``make crossings`` runs
-outside CI on the schematic. The model is not built, so no row has a figure from it.
+outside CI on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -109,10 +109,14 @@ outside CI on the schematic. The model is not built, so no row has a figure from
    * - L5
      - A model fitted at 27 °C alone, or on α1 alone, misses the sweep's ends by more than 1 %.
      - medium
-     - The model is to carry α1, α2, the heads, the junction law and the ZTC device's I(V, T).
-       It is not built yet.
-     - Open. The model bench will show it once built (signoff/pending, model-bench and
-       ``nutrex:spec:model_agreement``).
+     - nutrex/model.py carries α1 and α2 from two kit segments of unequal length, the heads
+       without TC, the ZTC cell's I_D + I_J and the replica's k·I_J over V at every 1 °C from
+       −40 to 105 °C, the OTA's offset and the mirror's ratios every 5 °C, each from block runs
+       of the model bench at the same corner with the core extracted.
+     - model_agreement gives 0.0014, 0.0017 and 0.0030 % against 1 %. The fault replica_on_a
+       (the replica wired to a in the top cell, which no block bench sees) moves it to 24.5 %
+       at tt. tests/test_model.py checks the loop, the resistor law and the agreement measure
+       on known answers.
    * - B1
      - The junction's 0.3 % budget line needs V_BS far below the balance.
      - high

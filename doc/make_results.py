@@ -1,4 +1,5 @@
-"""Writes doc/results.md and the README's results table from a finished signoff run."""
+"""Writes doc/results.md and the results tables of the README and the datasheet from a finished
+signoff run."""
 from __future__ import annotations
 
 import argparse
@@ -35,12 +36,29 @@ EXTRA = {
     "psrr": ["psrr_1mhz_db", "psrr_dc_db"],
     "accuracy": ["reading_ua", "trim_code", "iout_err_signed_pct", "iout_err_pct",
                  "tceff_ppm", "supply_sens_pct_v"],
+    "model": ["trim_code", "model_err_pct", "model_worst_temp", "v_a_27", "k_27",
+              "junction_share_27_pct", "alpha_r_ppm", "head_share_pct", "offset_27_mv",
+              "ratio_error_27_pct", "noise_na_rms", "noise_1khz_pa", "noise_100khz_pa"],
 }
+# the model's own figures in the datasheet
+MODEL = [
+    ("trim_code", "trim code from the reading at 27 °C, 1.8 V", ""),
+    ("v_a_27", "V(a) at 27 °C", "V"),
+    ("k_27", "replica share k of the source junction", ""),
+    ("junction_share_27_pct", "I_J over I_D at 27 °C", "%"),
+    ("alpha_r_ppm", "α_R of the resistor at 27 °C", "ppm/K"),
+    ("head_share_pct", "heads' share of R at 27 °C", "%"),
+    ("offset_27_mv", "OTA offset V(a) − V(b) at 27 °C", "mV"),
+    ("ratio_error_27_pct", "mirror ratio error at 27 °C", "%"),
+    ("model_err_pct", "worst model against transistors, −40 to 105 °C", "%"),
+    ("noise_na_rms", "outa noise, 10 Hz to 1 MHz (.noise estimate)", "nA rms"),
+]
 SOURCE = ("nutrex_ztc, nutrex_rref, nutrex_ota and nutrex_mirror extracted from their layouts "
           "with capacitance, nutrex_trim, nutrex_bias and nutrex_startup as schematics with "
           "estimated wire loads")
 FIG = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 BEGIN, END = "<!-- results table: begin -->", "<!-- results table: end -->"
+MODEL_BEGIN, MODEL_END = "<!-- model table: begin -->", "<!-- model table: end -->"
 
 
 def row_values(run: Path) -> dict:
@@ -103,7 +121,7 @@ def main(argv=None) -> int:
         for c in CORNERS:
             v = per.get(c)
             cells.append(cell(v, worst_max) if v else ("not measured" if not per else "—"))
-        origin = "model, not built" if row == "model_agreement" else "extracted core"
+        origin = "model against extracted core" if row == "model_agreement" else "extracted core"
         table.append(f"| {row} ({unit}) | {LIMITS[row]} | " + " | ".join(cells) + f" | {origin} |")
     table_text = "\n".join(table)
 
@@ -122,15 +140,32 @@ def main(argv=None) -> int:
         lines.append("")
     (ROOT / "doc" / "results.md").write_text("\n".join(lines) + "\n")
 
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        raise SystemExit("README.md has no results-table markers")
-    pre, rest = text.split(BEGIN, 1)
-    _, post = rest.split(END, 1)
-    readme.write_text(pre + BEGIN + "\n" + table_text + "\n" + END + post)
-    print("wrote doc/results.md and the README table")
+    model = [f"From the model bench of `{args.stamp}`; the noise is an estimate from .noise at "
+             "tt.", "", "| figure | unit | " + " | ".join(CORNERS) + " |",
+             "|---|---|" + "---|" * len(CORNERS)]
+    figures = {c: bench_figures(run, "model", c) for c in CORNERS}
+    if not any(figures.values()):
+        raise SystemExit(f"no model bench figures in {run}")
+    for name, words, unit in MODEL:
+        row = [", ".join(fmt(v) for v in figures[c][name]) if name in figures[c] else "—"
+               for c in CORNERS]
+        model.append(f"| {words} | {unit} | " + " | ".join(row) + " |")
+
+    replace_block(ROOT / "README.md", BEGIN, END, table_text)
+    sheet = ROOT / "doc" / "datasheet.md"
+    replace_block(sheet, BEGIN, END, table_text)
+    replace_block(sheet, MODEL_BEGIN, MODEL_END, "\n".join(model))
+    print("wrote doc/results.md and the tables of README.md and doc/datasheet.md")
     return 0
+
+
+def replace_block(path: Path, begin: str, end: str, body: str) -> None:
+    text = path.read_text()
+    if begin not in text or end not in text:
+        raise SystemExit(f"{path.name} has no markers {begin} {end}")
+    pre, rest = text.split(begin, 1)
+    _, post = rest.split(end, 1)
+    path.write_text(pre + begin + "\n" + body + "\n" + end + post)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -288,3 +289,170 @@ def complex_column(data: np.ndarray, col: int) -> np.ndarray:
     if data.ndim != 2 or not 0 <= col < data.shape[1] - 1:
         raise MeasureError(f"no complex pair at column {col} of an array {data.shape}")
     return data[:, col] + 1j * data[:, col + 1]
+
+
+# noise
+
+
+def _loglog(f, f0, f1, d0, d1) -> float:
+    """Density at f between (f0, d0) and (f1, d1): a straight line in log f and log d, or in
+    linear f and d where either density is 0."""
+    if d0 <= 0.0 or d1 <= 0.0:
+        return float(d0 + (f - f0) / (f1 - f0) * (d1 - d0))
+    frac = math.log(f / f0) / math.log(f1 / f0)
+    return float(math.exp(math.log(d0) + frac * (math.log(d1) - math.log(d0))))
+
+
+def integrated_rms(freq, density, f_lo, f_hi) -> float:
+    """sqrt of the integral of density**2 over f_lo..f_hi, by the trapezoid rule in linear f.
+
+    density is a noise density (e.g. A/sqrt(Hz)) at the frequencies freq (Hz), which must be
+    positive and increasing; the result is in the density's unit times sqrt(Hz) (A rms). The
+    band edges, which must lie inside the data (within 1e-9 relative at the ends), are
+    interpolated in log f and log density between their neighbours. A band outside the data,
+    f_lo >= f_hi, a negative, nan or inf density, or arrays of unequal length raise.
+    """
+    f = _real(freq, "freq")
+    d = _real(density, "density")
+    _same_length(freq=f, density=d)
+    f_lo = _scalar(f_lo, "f_lo")
+    f_hi = _scalar(f_hi, "f_hi")
+    if f.size < 2:
+        raise MeasureError("need at least two frequencies")
+    if np.any(f <= 0.0) or np.any(np.diff(f) <= 0.0):
+        raise MeasureError("freq must be positive and increasing")
+    if np.any(d < 0.0):
+        raise MeasureError(f"density is negative at index {int(np.argmax(d < 0.0))}")
+    if not f_lo < f_hi:
+        raise MeasureError(f"band {f_lo:.6g}..{f_hi:.6g} Hz is empty or reversed")
+    tol = 1e-9
+    if f_lo < f[0] * (1.0 - tol) or f_hi > f[-1] * (1.0 + tol):
+        raise MeasureError(f"band {f_lo:.6g}..{f_hi:.6g} Hz is not inside the data "
+                           f"{f[0]:.6g}..{f[-1]:.6g} Hz")
+    f_lo = max(f_lo, float(f[0]))
+    f_hi = min(f_hi, float(f[-1]))
+
+    # band edges interpolated, inner points as they are
+    def at(x: float) -> float:
+        k = int(np.searchsorted(f, x, side="right")) - 1
+        k = min(max(k, 0), f.size - 2)
+        return _loglog(x, f[k], f[k + 1], d[k], d[k + 1])
+
+    inner = (f > f_lo) & (f < f_hi)
+    fb = np.concatenate(([f_lo], f[inner], [f_hi]))
+    db = np.concatenate(([at(f_lo)], d[inner], [at(f_hi)]))
+    power = db * db
+    return float(math.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(fb))))
+
+
+# mismatch
+
+
+def sample_sigma(values) -> float:
+    """Sample standard deviation (ddof 1) of two or more finite values."""
+    v = _real(values, "values")
+    if v.size < 2:
+        raise MeasureError(f"a sigma needs two or more samples, not {v.size}")
+    return float(np.std(v, ddof=1))
+
+
+def relative_sigma(values) -> float:
+    """Sample standard deviation (ddof 1) over the magnitude of the mean.
+
+    A negative mean gives a positive sigma; a mean of zero raises.
+    """
+    sigma = sample_sigma(values)
+    mean = float(np.mean(_real(values, "values")))
+    if mean == 0.0:
+        raise MeasureError("the mean is 0, so a relative sigma does not exist")
+    return sigma / abs(mean)
+
+
+def pair_mismatch_pct(a, b) -> np.ndarray:
+    """100 * (a - b) / ((a + b) / 2) for each sample, as the output match bench prints it.
+
+    a and b are the two outputs of the same samples, each positive.
+    """
+    a = _real(a, "a")
+    b = _real(b, "b")
+    _same_length(a=a, b=b)
+    if np.any(a <= 0.0) or np.any(b <= 0.0):
+        raise MeasureError("an output is zero or below")
+    return 100.0 * (a - b) / ((a + b) / 2.0)
+
+
+def spread_parts(sigmas: dict, sensitivities: dict) -> tuple[dict, dict, str]:
+    """Each block's part of the output's sigma, in %, its share of the variance, and the largest.
+
+    A part is 100 * |sensitivity * sigma|; a share is its square over the sum of the squares,
+    so the shares add up to 1. The first block named wins a tie. Every block needs a
+    sensitivity, and the sigmas must be finite and not negative.
+    """
+    if not sigmas:
+        raise MeasureError("no sigmas")
+    parts = {}
+    for name, sigma in sigmas.items():
+        if name not in sensitivities:
+            raise MeasureError(f"no sensitivity for {name}")
+        sigma = _scalar(sigma, f"sigma of {name}")
+        if sigma < 0.0:
+            raise MeasureError(f"sigma of {name} is negative")
+        parts[name] = 100.0 * abs(_scalar(sensitivities[name], f"sensitivity of {name}") * sigma)
+    total = sum(part * part for part in parts.values())
+    if total == 0.0:
+        raise MeasureError("every part is 0")
+    shares = {name: part * part / total for name, part in parts.items()}
+    largest = max(parts, key=lambda name: parts[name])
+    return parts, shares, largest
+
+
+def _sample_number(folder: Path, corner: str) -> int:
+    return int(folder.name[len(corner) + len("_sample_"):])
+
+
+def read_samples(folder, bench: str, names, corner: str = "tt") -> tuple[dict, list]:
+    """Figures of each mismatch sample of `signoff sim --samples N --out FOLDER`, and the seeds.
+
+    signoff leaves sample k in FOLDER/spec/BENCH/CORNER_sample_k: run.log holds what the deck
+    printed as `name = number`, run.sp its `.option seed`. Returns ({name: array over the
+    samples in order of k}, [seed of each sample]). Samples must run 1 to N without a gap,
+    and each must print each name with one finite value and name one seed.
+    """
+    where = Path(folder) / "spec" / bench
+    if not where.is_dir():
+        raise MeasureError(f"no runs of bench {bench} in {folder}")
+    pattern = re.compile(rf"{re.escape(corner)}_sample_[1-9][0-9]*")
+    runs = sorted((p for p in where.iterdir() if pattern.fullmatch(p.name)),
+                  key=lambda p: _sample_number(p, corner))
+    numbers = [_sample_number(p, corner) for p in runs]
+    if len(runs) < 2:
+        raise MeasureError(f"{where} holds {len(runs)} samples at {corner}; a sigma needs two")
+    if numbers != list(range(1, len(runs) + 1)):
+        raise MeasureError(f"{where}: samples at {corner} are not numbered 1 to {len(runs)}")
+    figures = {name: [] for name in names}
+    seeds = []
+    for run in runs:
+        try:
+            log = (run / "run.log").read_text()
+            deck = (run / "run.sp").read_text()
+        except OSError as exc:
+            raise MeasureError(f"{run}: {exc}") from exc
+        found = re.findall(r"(?im)^\s*\.option\s+seed\s*=\s*(\d+)\s*$", deck)
+        if len(found) != 1:
+            raise MeasureError(f"{run}/run.sp names {len(found)} seeds, not one")
+        seeds.append(int(found[0]))
+        for name in names:
+            printed = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log)
+            if not printed:
+                raise MeasureError(f"{run}/run.log does not print {name}")
+            try:
+                values = {float(word) for word in printed}
+            except ValueError as exc:
+                raise MeasureError(f"{run}/run.log: {name} is not a number") from exc
+            if len(values) != 1:
+                raise MeasureError(f"{run}/run.log prints {name} with {len(values)} values")
+            value = values.pop()
+            if not math.isfinite(value):
+                raise MeasureError(f"{run}/run.log: {name} is {value}")
+            figures[name].append(value)
+    return {name: np.array(values) for name, values in figures.items()}, seeds

@@ -9,6 +9,7 @@ import sys
 # trim law: W_ref(c) = W0 + c*Wu, I_out(c) = I_out(32)*W_ref(32)/W_ref(c)
 W0_UNITS = 98
 WU_UNITS = 1
+W_OUT_UNITS = 260          # MA, MB: 2 x W_ref(32)
 MIDSCALE = 32
 CODES = range(64)
 TARGET_UA = 10.0
@@ -26,6 +27,10 @@ class GarbledReading(TrimError):
     """A reading that is not a finite number in uA."""
 
 
+class WrongUnit(GarbledReading):
+    """A reading in a unit other than uA: the trim converts no unit."""
+
+
 class NonPositiveReading(TrimError):
     """A reading of zero or below: a dead or reversed measurement."""
 
@@ -34,9 +39,12 @@ class OutOfRange(TrimError):
     """The nearest code lies outside 0..63: the part can't be trimmed to target."""
 
 
-# A reading is a plain decimal in uA. An exponent is garbled, so that a value in amperes
-# (9.73e-6) is not read as a tiny current.
-_DECIMAL = re.compile(r"^([+-]?(?:\d+(?:\.\d*)?|\.\d+))\s*(?:uA)?$")
+# A reading is a plain decimal in uA, with or without its unit. Another current unit is
+# refused, never converted. An exponent is garbled, so that a value in amperes (9.73e-6) is
+# not read as a tiny current.
+_READING = re.compile(r"^(?P<number>[+-]?(?:\d+(?:\.\d*)?|\.\d+))(?P<exponent>[eE][+-]?\d+)?"
+                      r"\s*(?P<unit>\S*)$")
+_CURRENT_UNIT = re.compile(r"^[kmunpf\u00b5\u03bc]?A$")
 
 
 def w_ref(code: float) -> float:
@@ -56,10 +64,19 @@ def parse_reading(reading) -> float:
         text = reading.strip()
         if not text:
             raise MissingReading("empty reading: outa at code 32 is required (uA)")
-        m = _DECIMAL.match(text)
+        m = _READING.match(text)
         if not m:
             raise GarbledReading(f"reading {reading!r} is not a plain decimal number in uA")
-        value = float(m.group(1))
+        if m["unit"] not in ("", "uA", "\u00b5A", "\u03bcA"):
+            if not _CURRENT_UNIT.match(m["unit"]):
+                raise GarbledReading(f"reading {reading!r} is not a plain decimal number in uA")
+            raise WrongUnit(f"reading {reading!r} is in {m['unit']}: the trim takes outa in uA, "
+                            "as a plain decimal such as 9.71 or 9.71 uA, and converts no unit")
+        if m["exponent"]:
+            raise GarbledReading(f"reading {reading!r} has an exponent: the trim takes a plain "
+                                 "decimal in uA, so that a value in amperes is never read "
+                                 "as a tiny current")
+        value = float(m["number"])
     else:
         raise GarbledReading(f"reading {reading!r} of type {type(reading).__name__} "
                              "is not a number")
@@ -121,15 +138,18 @@ def step_pct(code: int) -> float:
 def main(argv: list[str] | None = None) -> int:
     args = sys.argv[1:] if argv is None else argv
     if len(args) != 1:
-        print("usage: python3 -m nutrex.trim READING_UA  (outa at 27 C, 1.8 V, code 32)",
+        print("usage: python3 -m nutrex.trim READING\n"
+              "  READING: outa in uA at 27 C, 1.8 V, code 32, outputs at 0.65 V",
               file=sys.stderr)
         return 2
     try:
         code = code_for(args[0])
+        predicted = predicted_ua(args[0], code)
     except TrimError as exc:
         print(f"trim: {exc}", file=sys.stderr)
         return 2
-    print(code)
+    print(f"code = {code}")
+    print(f"predicted_ua = {predicted:.4f}")
     return 0
 
 

@@ -371,3 +371,265 @@ def test_wrdata_missing_file_and_bad_ncols(tmp_path):
     for ncols in (0, -1, True, 2.0):
         with pytest.raises(MeasureError):
             read_wrdata(p, ncols)
+
+
+# integrated_rms
+
+from nutrex.measure import integrated_rms  # noqa: E402
+
+F_NOISE = np.logspace(0, 7, 141)  # 1 Hz to 10 MHz, 20 points a decade, as the noise bench
+
+
+def test_rms_white():
+    d = 5e-12
+    dens = np.full(F_NOISE.size, d)
+    assert integrated_rms(F_NOISE, dens, 10.0, 1e6) == pytest.approx(d * math.sqrt(1e6 - 10.0),
+                                                                      rel=1e-12)
+    # edges between points, and the whole data
+    assert integrated_rms(F_NOISE, dens, 15.0, 7e5) == pytest.approx(d * math.sqrt(7e5 - 15.0),
+                                                                      rel=1e-12)
+    assert integrated_rms(F_NOISE, dens, 1.0, 1e7) == pytest.approx(d * math.sqrt(1e7 - 1.0),
+                                                                     rel=1e-12)
+
+
+def test_rms_one_over_f():
+    # density**2 = d**2 f0 / f gives d sqrt(f0 ln(f_hi / f_lo)); the trapezoid on 20 points a
+    # decade reads 0.11 % high
+    d, f0 = 1e-11, 1e3
+    dens = d * np.sqrt(f0 / F_NOISE)
+    for f_lo, f_hi in ((10.0, 1e6), (13.0, 4e5), (1.0, 1e7)):
+        expect = d * math.sqrt(f0 * math.log(f_hi / f_lo))
+        assert integrated_rms(F_NOISE, dens, f_lo, f_hi) == pytest.approx(expect, rel=2e-3)
+
+
+def test_rms_white_plus_one_over_f():
+    d, f0 = 2e-12, 5e3
+    dens = d * np.sqrt(1.0 + f0 / F_NOISE)
+    expect = d * math.sqrt((1e6 - 10.0) + f0 * math.log(1e6 / 10.0))
+    assert integrated_rms(F_NOISE, dens, 10.0, 1e6) == pytest.approx(expect, rel=1e-3)
+
+
+def test_rms_edges_interpolated_log_log():
+    # one segment of d = f**-0.5: d(2)**2 = 0.5 and d(50)**2 = 0.02, where a straight line
+    # in linear f would read d(2) = 0.991
+    rms = integrated_rms([1.0, 100.0], [1.0, 0.1], 2.0, 50.0)
+    assert rms == pytest.approx(math.sqrt(0.5 * (0.5 + 0.02) * 48.0), rel=1e-12)
+    # a zero density next to an edge: linear in f
+    assert integrated_rms([1.0, 3.0], [0.0, 2.0], 1.0, 2.0) == pytest.approx(math.sqrt(0.5),
+                                                                           rel=1e-12)
+    assert integrated_rms([1.0, 3.0], [0.0, 0.0], 1.0, 3.0) == 0.0
+
+
+def test_rms_factor_two():
+    dens = np.full(F_NOISE.size, 3e-12)
+    one = integrated_rms(F_NOISE, dens, 10.0, 1e5)
+    assert integrated_rms(F_NOISE, 2.0 * dens, 10.0, 1e5) == pytest.approx(2.0 * one, rel=1e-12)
+    # four times the band of a white density: twice the rms
+    assert integrated_rms(F_NOISE, dens, 10.0, 10.0 + 4.0 * (1e5 - 10.0)) == pytest.approx(
+        2.0 * one, rel=1e-12)
+
+
+@pytest.mark.parametrize("f_lo, f_hi", [(0.5, 1e6), (10.0, 2e7), (0.1, 1e8), (2e7, 3e7),
+                                        (1e6, 10.0), (1e3, 1e3)])
+def test_rms_band_not_covered(f_lo, f_hi):
+    with pytest.raises(MeasureError):
+        integrated_rms(F_NOISE, np.full(F_NOISE.size, 1e-12), f_lo, f_hi)
+
+
+@pytest.mark.parametrize("dens", GARBLED)
+def test_rms_garbled_density(dens):
+    with pytest.raises(MeasureError):
+        integrated_rms([1.0, 10.0], dens, 1.0, 10.0)
+
+
+@pytest.mark.parametrize("freq", GARBLED)
+def test_rms_garbled_freq(freq):
+    with pytest.raises(MeasureError):
+        integrated_rms(freq, [1.0, 1.0], 1.0, 10.0)
+
+
+@pytest.mark.parametrize("freq, dens", [
+    ([1.0, 10.0, 100.0], [1.0, -1e-12, 1.0]),     # negative density
+    ([1.0, 100.0, 10.0], [1.0, 1.0, 1.0]),        # unsorted
+    ([1.0, 10.0, 10.0, 100.0], [1.0, 1.0, 1.0, 1.0]),   # repeated frequency
+    ([0.0, 10.0, 100.0], [1.0, 1.0, 1.0]),        # zero frequency
+    ([1.0, 10.0, 100.0], [1.0, 1.0]),             # lengths differ
+    ([1.0], [1.0]),                               # one point
+])
+def test_rms_bad_spectrum(freq, dens):
+    with pytest.raises(MeasureError):
+        integrated_rms(freq, dens, 1.0, 10.0)
+
+
+@pytest.mark.parametrize("f_lo, f_hi", [(float("nan"), 10.0), (1.0, float("inf")), ("x", 10.0),
+                                        (1.0, None), (True, 10.0)])
+def test_rms_bad_band(f_lo, f_hi):
+    with pytest.raises(MeasureError):
+        integrated_rms([1.0, 10.0], [1.0, 1.0], f_lo, f_hi)
+
+
+def test_rms_from_wrdata_file(tmp_path):
+    # the noise bench's spectrum file: frequency, density
+    p = tmp_path / "noise_spectrum"
+    rows = "".join(f" {f:.10e}  {4e-12:.10e} \n" for f in F_NOISE)
+    p.write_text(rows)
+    data = read_wrdata(p, 2)
+    assert integrated_rms(data[:, 0], data[:, 1], 10.0, 1e6) == pytest.approx(
+        4e-12 * math.sqrt(1e6 - 10.0), rel=1e-9)
+    with pytest.raises(MeasureError, match="columns"):
+        read_wrdata(p, 3)
+
+
+# mismatch
+
+from nutrex.measure import (pair_mismatch_pct, read_samples, relative_sigma,  # noqa: E402
+                            sample_sigma, spread_parts)
+
+
+def test_sigma_known_answer():
+    # 1, 2, 3, 4: mean 2.5, sum of squares about it 5, sigma sqrt(5/3)
+    assert sample_sigma([1.0, 2.0, 3.0, 4.0]) == pytest.approx(math.sqrt(5.0 / 3.0), rel=1e-12)
+    assert relative_sigma([1.0, 2.0, 3.0, 4.0]) == pytest.approx(math.sqrt(5.0 / 3.0) / 2.5,
+                                                                 rel=1e-12)
+    assert sample_sigma([7.0, 7.0, 7.0]) == 0.0
+
+
+def test_sigma_factor_two():
+    values = np.array([4.77, 4.73, 4.83, 4.82, 4.70])
+    assert sample_sigma(2.0 * values) == pytest.approx(2.0 * sample_sigma(values), rel=1e-12)
+    # spread doubled about the same mean
+    wide = values.mean() + 2.0 * (values - values.mean())
+    assert relative_sigma(wide) == pytest.approx(2.0 * relative_sigma(values), rel=1e-12)
+    # scale alone leaves a relative sigma as it is
+    assert relative_sigma(2.0 * values) == pytest.approx(relative_sigma(values), rel=1e-12)
+
+
+def test_sigma_negative_mean():
+    values = np.array([-3.1, 6.2, 0.4, 1.1])
+    assert sample_sigma(-values) == pytest.approx(sample_sigma(values), rel=1e-12)
+    currents = np.array([-4.77, -4.73, -4.83])
+    assert relative_sigma(currents) > 0.0
+    assert relative_sigma(currents) == pytest.approx(relative_sigma(-currents), rel=1e-12)
+
+
+@pytest.mark.parametrize("values", GARBLED + [[1.0], [2.5]])
+def test_sigma_garbled(values):
+    with pytest.raises(MeasureError):
+        sample_sigma(values)
+    with pytest.raises(MeasureError):
+        relative_sigma(values)
+
+
+def test_relative_sigma_zero_mean():
+    with pytest.raises(MeasureError, match="mean is 0"):
+        relative_sigma([-1.0, 1.0])
+
+
+def test_pair_mismatch():
+    a = np.array([10.1, 9.9, 10.0])
+    b = np.array([9.9, 10.1, 10.0])
+    np.testing.assert_allclose(pair_mismatch_pct(a, b), [2.0, -2.0, 0.0], atol=1e-12)
+    # both orders: the sign turns, the sigma stays
+    np.testing.assert_allclose(pair_mismatch_pct(b, a), -pair_mismatch_pct(a, b), atol=1e-12)
+    assert sample_sigma(pair_mismatch_pct(b, a)) == pytest.approx(
+        sample_sigma(pair_mismatch_pct(a, b)), rel=1e-12)
+    for bad_a, bad_b in (([1.0, 2.0], [1.0]), ([1.0, 0.0], [1.0, 1.0]), ([1.0, 1.0], [-1.0, 1.0]),
+                         ([1.0, float("nan")], [1.0, 1.0]), ([], [])):
+        with pytest.raises(MeasureError):
+            pair_mismatch_pct(bad_a, bad_b)
+
+
+def test_spread_parts_known_answer():
+    parts, shares, largest = spread_parts({"ztc": 0.02, "offset": 0.0025},
+                                          {"ztc": -0.25, "offset": -2.0, "mirror": 1.0})
+    assert parts == pytest.approx({"ztc": 0.5, "offset": 0.5}, rel=1e-12)
+    assert shares == pytest.approx({"ztc": 0.5, "offset": 0.5}, rel=1e-12)
+    assert largest == "ztc"   # a tie goes to the first named
+    parts, shares, _ = spread_parts({"a": 0.03, "b": 0.04}, {"a": 1.0, "b": -1.0})
+    assert math.hypot(*parts.values()) == pytest.approx(5.0, rel=1e-12)
+    assert shares == pytest.approx({"a": 0.36, "b": 0.64}, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [("small", "large"), ("large", "small")])
+def test_spread_parts_largest_either_order(order):
+    sigma = {"small": 0.001, "large": 0.004}
+    sens = {"small": -2.0, "large": 1.0}
+    _, _, largest = spread_parts({name: sigma[name] for name in order}, sens)
+    assert largest == "large"
+    # a sensitivity of the other sign picks the same
+    _, _, largest = spread_parts({name: sigma[name] for name in order},
+                                 {name: -s for name, s in sens.items()})
+    assert largest == "large"
+
+
+@pytest.mark.parametrize("sigmas, sens", [
+    ({}, {"a": 1.0}),
+    ({"a": 0.01}, {"b": 1.0}),
+    ({"a": -0.01}, {"a": 1.0}),
+    ({"a": float("nan")}, {"a": 1.0}),
+    ({"a": 0.01}, {"a": float("inf")}),
+    ({"a": 0.0}, {"a": 1.0}),
+    ({"a": "x"}, {"a": 1.0}),
+])
+def test_spread_parts_garbled(sigmas, sens):
+    with pytest.raises(MeasureError):
+        spread_parts(sigmas, sens)
+
+
+def write_samples(root, bench, rows, corner="tt", seeds=None):
+    """Sample folders as `signoff sim --samples N` leaves them, one row of figures each."""
+    for k, row in enumerate(rows, start=1):
+        run = root / "spec" / bench / f"{corner}_sample_{k}"
+        run.mkdir(parents=True)
+        seed = k if seeds is None else seeds[k - 1]
+        (run / "run.sp").write_text(f"* run at {corner}\n.option seed={seed} \n.end\n")
+        (run / "run.log").write_text("Circuit: deck\n" + "".join(
+            f"{name} = {value}\n" for name, value in row.items()))
+    # the plain run beside the samples is not one of them
+    plain = root / "spec" / bench / corner
+    plain.mkdir(parents=True, exist_ok=True)
+    (plain / "run.log").write_text("i_a_ua = 99\n")
+
+
+def test_read_samples(tmp_path):
+    rows = [{"i_a_ua": 4.7 + 0.01 * k, "i_b_ua": 0.098} for k in range(12)]
+    write_samples(tmp_path, "ztc", rows)
+    # a measure's line, padded as ngspice prints it, and a name that holds another
+    run = tmp_path / "spec" / "ztc" / "tt_sample_3"
+    (run / "run.log").write_text("i_a_ua_27 = 1\ni_a_ua       =  4.72e+00\ni_b_ua = 0.098\n")
+    figures, seeds = read_samples(tmp_path, "ztc", ["i_a_ua", "i_b_ua"])
+    assert seeds == list(range(1, 13))
+    np.testing.assert_allclose(figures["i_a_ua"], [row["i_a_ua"] for row in rows])
+    assert list(figures) == ["i_a_ua", "i_b_ua"]
+    with pytest.raises(MeasureError, match="does not print i_a_ua_27"):
+        read_samples(tmp_path, "ztc", ["i_a_ua_27"])
+
+
+@pytest.mark.parametrize("bad, says", [
+    ("missing column", "does not print vos_mv"), ("nan", "vos_mv is nan"),
+    ("not a number", "not a number"), ("two values", "with 2 values"), ("no seed", "0 seeds"),
+    ("gap", "not numbered 1 to 4"), ("one sample", "holds 1 samples"), ("no runs", "no runs"),
+    ("other corner", "holds 0 samples")])
+def test_read_samples_garbled(tmp_path, bad, says):
+    rows = [{"vos_mv": v, "a0_db": 79.0} for v in (0.3, -1.2, 2.5, 0.8)]
+    corner = "ss_cold" if bad == "other corner" else "tt"
+    if bad == "one sample":
+        rows = rows[:1]
+    if bad != "no runs":
+        write_samples(tmp_path, "ota", rows, corner=corner)
+    run = tmp_path / "spec" / "ota" / "tt_sample_2"
+    log = run / "run.log"
+    if bad == "missing column":
+        log.write_text("a0_db = 79.0\n")
+    elif bad == "nan":
+        log.write_text("vos_mv = nan\n")
+    elif bad == "not a number":
+        log.write_text("vos_mv = failed\n")
+    elif bad == "two values":
+        log.write_text("vos_mv = 0.1\nvos_mv = 0.2\n")
+    elif bad == "no seed":
+        (run / "run.sp").write_text("* run at tt\n.end\n")
+    elif bad == "gap":
+        run.rename(run.with_name("tt_sample_9"))
+    with pytest.raises(MeasureError, match=says):
+        read_samples(tmp_path, "ota", ["vos_mv"])

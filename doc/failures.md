@@ -3,7 +3,7 @@
 Each note names the run that showed it. "Schematic" means the hand-written netlists in ip/
 simulated with the kit's models, junction areas and estimated wire loads.
 
-## 1. Source-junction share of the ZTC branch (attempts 1 and 2)
+## 1. Source-junction share of the ZTC branch (attempts 1 to 3)
 
 - Run: `python3 design/ztc_sizing.py` (make sizing), tt and ff/res-low, first cut.
 - Seen: the balance voltage V_B is 0.71-0.73 V for every L from 0.8 to 4 um. The forward-biased source junction of the body-tied device carries 8.7 % of the branch at 27 C and 45.6 % at 105 C (tt), and 37.9 % at 105 C (ff, res low), in the ideal loop. That loop's TCeff is 1384 ppm/C (tt). On the whole schematic the accuracy bench gives 17.0 % error and 1400 ppm/C at tt (`signoff sim signoff/nutrex.toml accuracy --corner tt`).
@@ -11,7 +11,8 @@ simulated with the kit's models, junction areas and estimated wire loads.
 - Attempt 1: the smallest source, two fingers on one shared middle source, and the shortest L whose fingers reach the kit's 0.42 um minimum (L = 2 um, W = 0.44 um). It left the rows above.
 - Attempt 2: a partial replica of the source junction on node b and a lower balance point. Three ZTC fingers of 0.48/2 um (W/L 1.56 times the eq. (4) value) and one replica finger of 0.42/2 um, each finger with its own source strip, give k = 0.31. The resistor is 129 segments of w = 1, l = 2 um, heads 29 % of R, alpha_R = +360 ppm/K. V(a) falls from 0.69 to 0.63 V at tt. The sizing script's ideal loop gives 97, 138 and 147 ppm/C at tt, ss/res-high and ff/res-low, and 247 and 276 ppm/C at ss/res-low and ff/res-high. With the heads' unverified TC applied it gives 189, 302 and 99 ppm/C.
 - Result of attempt 2 on the whole schematic, with the first-cut OTA (`signoff sim signoff/nutrex.toml accuracy --corner C --schematic`): 1.85, 1.46 and 2.11 % and 105, 159 and 149 ppm/C at tt, ss_cold and ff_hot. With the OTA of note 10: 1.62, 1.17 and 2.00 % and 99.6, 141.9 and 154.6 ppm/C. Both rows are met, so no third attempt was made.
-- Left over: TCeff is above the 140 ppm/C design target at ss_cold and ff_hot. The curves show why. The output rises with temperature at ss_cold and falls at ff_hot, so one k and one alpha_R can only split the difference. The slope follows the process shift of the working point, divided by g_m R - 1. The stretch row (100 ppm/C) stays on signoff/pending.
+- Left over: TCeff is above the 140 ppm/C design target at ss_cold and ff_hot. The curves show why. The output rises with temperature at ss_cold and falls at ff_hot, so one k and one alpha_R can only split the difference. The slope follows the process shift of the working point, divided by g_m R - 1.
+- Attempt 3, against the 100 ppm/C stretch row: `python3 design/tceff_scan.py` on the model bench's records of `make model`, the model of each corner with the replica's current scaled from 0.5 to 1.6 times (k from 0.15 to 0.49) and the body's share of R scaled from 0.5 to 1.35 times at fixed R at 27 C, then in finer steps about the built point (`--replica 0.9 1.1 0.02 --body 0.8 1.2 0.05`). The worst of the three corners is least, 143 ppm/C, with the body share 0.95 times the built one (90, 143 and 142 ppm/C at tt, ss_cold and ff_hot). ss_cold never goes below 141 ppm/C. No k and alpha_R reach 100 ppm/C at all three corners, so the design keeps its sizes and the stretch row stays on signoff/pending with its best figure.
 
 ## 2. Start-up sink: the kit's ss model fails its own parameter check at L = 20 um
 
@@ -95,3 +96,15 @@ simulated with the kit's models, junction areas and estimated wire loads.
 - Cause: the res corner reaches the output multiplied by g_m R/(g_m R - 1). The spread between this crossing and ff with res high (7.77 uA) is 1.65:1, wider than the trim range (1.64:1), so no centring of the range holds both.
 - Status: listed on signoff/pending. A wider range needs a smaller W0 and larger steps than the 0.51 % quantisation budget allows.
 
+## 14. Model bench: the mirror block's operating point failed at ff_hot
+
+- Run: `python3 benches/model.py` through signoff at ff_hot, first cut.
+- Seen: "Transient op failed, timestep too small" at 40 C in the mirror block, whose gate line is set by a voltage-controlled servo of gain 1e5 on V(a).
+- Fix: a servo gain of 1e3. V(a) sits about 1 mV above its set point, which the cascodes keep from the ratio, and every point converges at the three corners.
+
+## 15. Model: supply slope taken below the supply range
+
+- Run: doc/make_plots.py on the model bench's records, against the accuracy bench's points at 1.62, 1.8 and 1.98 V.
+- Seen: at ss_cold the model rose 0.39 % from 1.62 to 1.98 V where the transistors stay within 0.02 %. Away from the trim code it was 0.53 % low at code 63 and −40 C.
+- Cause: the mirror block's supply slope was taken at the corner's supply ± 0.18 V, 1.44 V at ss_cold, where the mirror runs out of headroom. The per-code figures were taken at 27 C alone.
+- Fix: the slope is taken at 1.62 and 1.98 V, and the per-code figures at −40, 27 and 105 C. The model is now within 0.07 % of the function bench at codes 0, 32 and 63 at every corner.
