@@ -12,7 +12,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from nutrex import measure, model  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
 TEMPS = np.arange(-40.0, 105.5, 5.0)
 
 
@@ -33,17 +32,24 @@ def tceff(m: model.Model) -> float:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("--run", type=Path, default=ROOT / "build" / "model",
-                    help="a run folder holding spec/model/CORNER/record/model.{npz,json}")
+    ap.add_argument("--run", type=Path, nargs="+", default=[ROOT / "build" / "model"],
+                    help="run folders holding spec/model/CORNER/record/model.{npz,json}")
     ap.add_argument("--replica", nargs=3, type=float, default=(0.5, 1.6, 0.1),
                     metavar=("FROM", "TO", "STEP"))
     ap.add_argument("--body", nargs=3, type=float, default=(0.5, 1.35, 0.1),
                     metavar=("FROM", "TO", "STEP"))
     args = ap.parse_args(argv)
-    models = [model.Model.load(args.run / "spec" / "model" / c / "record" / "model")
-              for c in CORNERS]
+    records = sorted(p.with_suffix("") for run in args.run
+                     for p in run.glob("spec/model/*/record/model.json"))
+    if not records:
+        print(f"no model records under {', '.join(map(str, args.run))}", file=sys.stderr)
+        return 1
+    models = [model.Model.load(r) for r in records]
+    corners = [m.corner for m in models]
     grid = lambda lo, hi, step: np.arange(lo, hi + step / 2, step)  # noqa: E731
-    print("replica  body     k  " + "  ".join(f"{c:>8}" for c in CORNERS) + "     worst")
+    widths = [max(8, len(c)) for c in corners]
+    print("replica  body     k  " + "  ".join(f"{c:>{w}}" for c, w in zip(corners, widths))
+          + "     worst")
     best = None
     for a in grid(*args.replica):
         for b in grid(*args.body):
@@ -53,7 +59,8 @@ def main(argv=None) -> int:
                 print(f"{a:7.2f} {b:5.2f}  no working point: {exc}")
                 continue
             k = a * models[0].core.share(0.63, model.T_TRIM)
-            print(f"{a:7.2f} {b:5.2f} {k:5.3f}  " + "  ".join(f"{t:8.1f}" for t in tcs)
+            print(f"{a:7.2f} {b:5.2f} {k:5.3f}  "
+                  + "  ".join(f"{t:{w}.1f}" for t, w in zip(tcs, widths))
                   + f"  {max(tcs):8.1f}")
             if best is None or max(tcs) < best[0]:
                 best = (max(tcs), a, b)

@@ -227,3 +227,57 @@ def port(cell, layer, x0, y0, x1, y1, name):
     cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=pin[0], datatype=pin[1]))
     text = LABEL[layer]
     cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=text[0], texttype=text[1]))
+
+
+def comb(cell, kind, x, y, width, length, count, pitch, overhang=(0.13, 0.13)):
+    """Upright fingers at a pitch, each on its own diffusion across one shared gate, contacted
+    below and above the gate; overhang is the poly beyond the outer fingers (left, right).
+
+    Returns the licon row below and above each finger, and the gate's poly box.
+    """
+    bottom, top = y - STRIP, y + length + STRIP
+    contacts = []
+    for index in range(count):
+        left = x + index * pitch
+        box(cell, "diffusion", left, bottom, left + width, top)
+        columns = max(1, int((width - 0.08 - 0.17) / 0.34 + 1e-9) + 1)
+        span = columns * 0.17 + (columns - 1) * 0.17
+        x0 = left + (width - span) / 2
+        rows = []
+        for y0 in (bottom + 0.06, top - 0.23):
+            cuts(cell, "licon", x0, y0, x0 + span, y0 + 0.17, 0.17, 0.34)
+            rows.append((snap(x0), snap(y0), snap(x0 + span), snap(y0 + 0.17)))
+        contacts.append(tuple(rows))
+    last = x + (count - 1) * pitch + width
+    poly = box(cell, "poly", x - overhang[0], y, last + overhang[1], y + length)
+    parts = KINDS[kind]
+    box(cell, parts["implant"], x - 0.125, bottom - 0.125, last + 0.125, top + 0.125)
+    if parts["threshold"]:
+        box(cell, parts["threshold"], x - 0.18, bottom - 0.18, last + 0.18, top + 0.18)
+    return contacts, poly
+
+
+def poly_column(cell, x, y0, y1):
+    """Licon column on poly from x to x + 0.17 between y0 and y1, with npc and li around it and
+    a met1 pad on one mcon at its middle; returns the li and met1 boxes."""
+    cuts(cell, "licon", x, y0, x + 0.17, y1, 0.17, 0.34)
+    box(cell, "npc", x - 0.1, y0 - 0.1, x + 0.27, y1 + 0.1)
+    li = box(cell, "li", x, y0 - 0.1, x + 0.17, y1 + 0.1)
+    middle = (y0 + y1) / 2
+    box(cell, "mcon", x, middle - 0.085, x + 0.17, middle + 0.085)
+    metal = box(cell, "met1", x - 0.03, middle - 0.2, x + 0.2, middle + 0.2)
+    return li, metal
+
+
+def mcon_pad(cell, x, y):
+    """One mcon centred at (x, y) with a met1 pad over it; the li under it is the caller's.
+    Returns the met1 box."""
+    box(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    return box(cell, "met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+
+
+def via1_pad(cell, x, y):
+    """One via1 centred at (x, y) with met1 and met2 pads; returns the met2 box."""
+    box(cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    box(cell, "met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    return box(cell, "met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)

@@ -8,7 +8,9 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ("nutrex_ztc", "nutrex_rref", "nutrex_ota", "nutrex_mirror")
+# columns of cells, each cell under its two title lines
+COLUMNS = (("nutrex_ztc",), ("nutrex_rref",), ("nutrex_ota",), ("nutrex_mirror",),
+           ("nutrex_bias", "nutrex_startup"))
 
 # layer, name, colour, dither pattern (0 solid, 1 hollow, others hatched), drawn bottom first
 LAYERS = (
@@ -71,21 +73,26 @@ def compose(gds):
     for number, *_ in LAYERS:
         shapes[number] = layout.layer(*number)
 
-    # cells top-aligned, two title lines above each
+    # columns top-aligned, each as wide as its widest cell or title
     x = 0.0
     bottom = 0.0
-    for name in CELLS:
-        source, source_top = read(gds / f"{name}.gds")
-        cell = layout.create_cell(name)
-        cell.copy_tree(source_top)
-        box = source_top.dbbox()
-        shift = db.DCplxTrans(1.0, 0, False, x - box.left, -box.top)
-        top.insert(db.DCellInstArray(cell.cell_index(), shift))
-        text(words, name, x, 2.2 * TEXT_HEIGHT, TEXT_HEIGHT)
-        size = f"{box.width():.1f} x {box.height():.1f} µm"
-        text(words, size, x, 0.7 * TEXT_HEIGHT, TEXT_HEIGHT)
-        x += box.width() + GAP
-        bottom = min(bottom, -box.height())
+    for column in COLUMNS:
+        y = 0.0
+        width = 0.0
+        for name in column:
+            source, source_top = read(gds / f"{name}.gds")
+            cell = layout.create_cell(name)
+            cell.copy_tree(source_top)
+            box = source_top.dbbox()
+            shift = db.DCplxTrans(1.0, 0, False, x - box.left, y - box.top)
+            top.insert(db.DCellInstArray(cell.cell_index(), shift))
+            title = text(words, name, x, y + 2.2 * TEXT_HEIGHT, TEXT_HEIGHT)
+            size = f"{box.width():.1f} x {box.height():.1f} µm"
+            title = max(title, text(words, size, x, y + 0.7 * TEXT_HEIGHT, TEXT_HEIGHT))
+            width = max(width, box.width(), title - x)
+            bottom = min(bottom, y - box.height())
+            y -= box.height() + 3.2 * TEXT_HEIGHT + MARGIN
+        x += width + GAP
     right = x - GAP
 
     # scale bar
