@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables sizing netlists gds plot test pytest signoff crossings model sweeps noise \
-	mismatch docs clean
+	mismatch tceff-scan docs clean
 
 all: tables sizing netlists gds
 
@@ -64,6 +64,13 @@ mismatch: model
 	done
 	$(PYTHON) doc/make_mismatch.py build/mismatch/ztc build/mismatch/rref build/mismatch/ota \
 	  build/mismatch/mirror
+
+# TCeff on the model with k and the resistor's body share scaled, at the corners and three crossings
+tceff-scan: model
+	signoff sim crossings/crossings.toml model --corner ff_res_high,ff_hot_low_supply,ss_cold_high_supply \
+	  -j 2 --out build/crossings_model
+	$(PYTHON) design/tceff_scan.py --run build/model build/crossings_model \
+	  --replica 0.80 1.10 0.02 --body 0.72 1.0 0.04
 
 # results tables and datasheet plots from the last `make signoff`
 docs:

@@ -14,7 +14,7 @@ T_START, T_STOP = -40, 105
 CORE_STEP = 1                           # C, the core's table
 BLOCK_STEP = 5                          # C, mirror and OTA ops and the transistor sweep
 V_START, V_STOP, V_STEP = 0.40, 0.80, 0.001
-SEGMENT = "w=1 l=2"                     # the cell's segment
+SEGMENT = "w=1 l=2"                     # two kit segments, whose difference is body alone
 LONG_SEGMENT = "w=1 l=6"
 CODES = (0, 32, 63)
 CODE_TEMPS = (-40.0, 27.0, 105.0)

@@ -53,9 +53,8 @@ MODEL = [
     ("model_err_pct", "worst model against transistors, −40 to 105 °C", "%"),
     ("noise_na_rms", "outa noise, 10 Hz to 1 MHz (.noise estimate)", "nA rms"),
 ]
-SOURCE = ("nutrex_ztc, nutrex_rref, nutrex_ota, nutrex_mirror, nutrex_bias and nutrex_startup "
-          "extracted from their layouts with capacitance, nutrex_trim as a schematic with "
-          "estimated wire loads")
+SOURCE = ("nutrex_ztc, nutrex_rref, nutrex_ota, nutrex_mirror, nutrex_trim, nutrex_bias and "
+          "nutrex_startup extracted from their layouts with capacitance")
 FIG = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 BEGIN, END = "<!-- results table: begin -->", "<!-- results table: end -->"
 MODEL_BEGIN, MODEL_END = "<!-- model table: begin -->", "<!-- model table: end -->"

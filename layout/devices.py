@@ -281,3 +281,44 @@ def via1_pad(cell, x, y):
     box(cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
     box(cell, "met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
     return box(cell, "met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+def via1_narrow(cell, x, y):
+    """One via1 centred at (x, y) with met1 and met2 pads 0.26 wide and 0.32 tall, for strips
+    of one short device; returns the met2 box."""
+    box(cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    box(cell, "met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    return box(cell, "met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def via2_pad(cell, x, y):
+    """One via2 centred at (x, y) with its met2 and met3 pads; returns the met3 box."""
+    box(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(cell, "met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+    return box(cell, "met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def short_mos(cell, kind, x, y, width, head="top"):
+    """One 0.15 um finger with both strips contacted and a widened gate head that leaves the
+    diffusion before it widens; the caller draws npc 0.16 to 0.53 beyond the head's edge.
+    Returns the met1 boxes of the two strips and of the head, as mos() does."""
+    length = 0.15
+    span = mos_span(1, length)
+    box(cell, "diffusion", x, y, x + span, y + width)
+    strips = [diffusion_contact(cell, left, y, left + STRIP, y + width)
+              for left in (x, x + STRIP + length)]
+    edge, direction = (y + width, 1) if head == "top" else (y, -1)
+
+    def across(a, b):
+        return sorted((edge + direction * a, edge + direction * b))
+    centre = x + STRIP + length / 2
+    far = y - 0.13 if head == "top" else y + width + 0.13
+    box(cell, "poly", centre - length / 2, far, centre + length / 2, edge + direction * 0.1)
+    box(cell, "poly", centre - 0.165, *across(0.1, 0.51)[:1], centre + 0.165, across(0.1, 0.51)[1])
+    box(cell, "licon", centre - 0.085, across(0.26, 0.43)[0], centre + 0.085, across(0.26, 0.43)[1])
+    box(cell, "li", centre - 0.165, across(0.18, 0.51)[0], centre + 0.165, across(0.18, 0.51)[1])
+    box(cell, "mcon", centre - 0.085, across(0.26, 0.43)[0], centre + 0.085, across(0.26, 0.43)[1])
+    gate = box(cell, "met1", centre - 0.145, across(0.2, 0.49)[0], centre + 0.145, across(0.2, 0.49)[1])
+    parts = KINDS[kind]
+    box(cell, parts["implant"], x - 0.125, y - 0.125, x + span + 0.125, y + width + 0.125)
+    return strips, [gate]

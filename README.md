@@ -8,11 +8,12 @@ Miller OTA. A partial replica of the ZTC device's source junction on the resisto
 most of that junction's forward current. A cascoded PMOS mirror copies the reference current and
 is trimmed by 6 bits on the reference side, so both outputs scale together.
 
-The core (ZTC device with its replica, resistor, OTA and mirror) and the bias and start-up blocks
-are drawn, clean in Magic's and KLayout's DRC and matched by LVS, and every locked row is judged
-with those six cells extracted. Every binding locked row is met at the three corners, the model's
-agreement with the transistors included; the two stretch rows are missed. Trim is a schematic
-with estimated wire loads. doc/datasheet.md is the reference for users of the macro.
+Every leaf cell is drawn: the core (ZTC device with its replica, resistor, OTA, mirror and trim
+arrays) and the bias and start-up blocks, each clean in Magic's and KLayout's DRC and matched by
+LVS, and every locked row is judged with all seven cells extracted. The top cell is wiring with
+estimated wire loads. Every binding locked row is met at the three corners, the model's agreement
+with the transistors included; the two stretch rows are missed. doc/datasheet.md is the
+reference for users of the macro.
 
 ## Block diagram
 
@@ -95,7 +96,7 @@ at 105 °C at tt; the replica cancels most of it in the output.
 
 ### Drawn core
 
-![the six drawn cells](doc/img/core.png)
+![the seven drawn cells](doc/img/core.png)
 
 Each drawn cell has its own configuration of kind analog with one row on the block alone, run by
 `signoff run signoff/CELL.toml` (extracted, with capacitance).
@@ -106,6 +107,7 @@ Each drawn cell has its own configuration of kind analog with one row on the blo
 | nutrex_rref | 24.6 × 74.9 | R at −40, 27 and 105 °C against the schematic (%) | ≤ 0.3 | 6.1e-10 | 3.3e-10 | 2.1e-10 |
 | nutrex_ota | 128.4 × 84.9 | open-loop gain (dB) | ≥ 70 | 78.99 | 79.05 | 78.48 |
 | nutrex_mirror | 71.2 × 64.0 | output over reference current against 130/49 (%) | ≤ 1 | 0.323 | 0.793 | 0.211 |
+| nutrex_trim | 30.5 × 29.7 | each bit alone into sa and sb against 2^k units of one typed finger, worst of bits and sides (% of a trim step) | ≤ 10 | 2.18 | 1.34 | 2.36 |
 | nutrex_bias | 6.5 × 17.7 | vbn and vcas against the schematic's devices at the working gate line (%) | ≤ 2 | 1.7e-11 | 2.0e-5 | 1.3e-5 |
 | nutrex_startup | 10.5 × 35.8 | current drawn from vg and vbn once released (nA) | ≤ 1 | 0.0019 | 0.0013 | 0.0127 |
 
@@ -113,10 +115,13 @@ The extracted junction areas of nutrex_ztc equal the schematic's on every device
 extracted k is 0.3059 (tests/test_ztc_junction.py). The drawn deep n-wells extract no ps2dn
 diode, so the schematic has none either; its reverse leakage at 105 °C is below 1 nA.
 
-nutrex_bias and nutrex_startup draw every finger on its own diffusion, so their extracted junction
-areas equal the schematic's. The start-up bench also prints the sense threshold, the copy current
-at which st switches over its working value: 0.454 at tt, 0.398 at ss_cold and 0.478 at ff_hot
-(`signoff run signoff/nutrex_startup.toml`).
+nutrex_trim, nutrex_bias and nutrex_startup draw every finger on its own diffusion, so their
+extracted junction areas equal the schematic's. In nutrex_trim the worst bit is bit 0, whose two
+fingers in series carry 1.3 to 2.4 % of a step more than half a finger; the other bits stay within
+0.4 % of a step, and sa and sb agree within 1e-7 %. With every bit off, the switches leak 0.04 nA
+into vg at tt and 20 nA at ff_hot (`signoff run signoff/nutrex_trim.toml`). The start-up bench also
+prints the sense threshold, the copy current at which st switches over its working value: 0.454 at
+tt, 0.398 at ss_cold and 0.478 at ff_hot (`signoff run signoff/nutrex_startup.toml`).
 
 ## Use
 

@@ -165,8 +165,9 @@ sigma.
 
 ## Layout
 
-The core is drawn with gdstk (layout/core.py). Each cell is clean in Magic's and KLayout's DRC,
-matched by netgen's LVS, and extracted with capacitance for every row above.
+The core is drawn with gdstk (layout/core.py). Each cell is clean in Magic's and KLayout's DRC
+and matched by netgen's LVS. The heading of the results table names the cells that its run
+extracted with capacitance.
 
 | cell | width × height (µm) |
 |---|---|
@@ -174,9 +175,11 @@ matched by netgen's LVS, and extracted with capacitance for every row above.
 | nutrex_rref | 24.6 × 74.9 |
 | nutrex_ota | 128.4 × 84.9 |
 | nutrex_mirror | 71.2 × 64.0 |
+| nutrex_trim | 30.5 × 29.7 |
+| nutrex_bias | 6.5 × 17.7 |
+| nutrex_startup | 10.5 × 35.8 |
 
-nutrex_trim, nutrex_bias and nutrex_startup are not drawn yet. They are simulated as schematics
-with estimated wire loads, and the macro has no floorplan or outline yet.
+The macro has no floorplan or outline yet.
 
 ![the drawn core cells](img/core.png)
 

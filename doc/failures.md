@@ -94,7 +94,8 @@ simulated with the kit's models, junction areas and estimated wire loads.
 - Run: `make crossings`, schematic.
 - Seen: at ss with res low the untrimmed output is 12.43-12.59 uA, and the trim reading of 12.84 uA at 27 C and 1.8 V needs code 69.
 - Cause: the res corner reaches the output multiplied by g_m R/(g_m R - 1). The spread between this crossing and ff with res high (7.77 uA) is 1.65:1, wider than the trim range (1.64:1), so no centring of the range holds both.
-- Status: listed on signoff/pending. A wider range needs a smaller W0 and larger steps than the 0.51 % quantisation budget allows.
+- Analysis: with the reading taken at code 32, the code for a reading I is c* = (W0 + 32)·I/(10 uA) − W0, whatever W_out. Holding 7.77 and 12.84 uA with two codes to spare at each end needs (W0 + 61)/(W0 + 2) ≥ 1.653, so W0 ≤ 88 units. The step at code 0 is then 1.14 % and the quantisation 0.57 %, over its 0.51 % budget line, and the mirror's reference and output arrays change size.
+- Status: listed on signoff/pending. The trim range stays at W0 = 98, which holds the locked corners with codes 20 to 43.
 
 ## 14. Model bench: the mirror block's operating point failed at ff_hot
 
@@ -108,3 +109,11 @@ simulated with the kit's models, junction areas and estimated wire loads.
 - Seen: at ss_cold the model rose 0.39 % from 1.62 to 1.98 V where the transistors stay within 0.02 %. Away from the trim code it was 0.53 % low at code 63 and −40 C.
 - Cause: the mirror block's supply slope was taken at the corner's supply ± 0.18 V, 1.44 V at ss_cold, where the mirror runs out of headroom. The per-code figures were taken at 27 C alone.
 - Fix: the slope is taken at 1.62 and 1.98 V, and the per-code figures at −40, 27 and 105 C. The model is now within 0.07 % of the function bench at codes 0, 32 and 63 at every corner.
+
+## 16. TCeff at the fast crossings
+
+- Run: `make crossings` (schematic), then `make tceff-scan`, which records the model at three crossings (`signoff sim crossings/crossings.toml model`) and scans it with the locked corners' records.
+- Seen: 276.8 ppm/C at ff with res high and 219.3 at ff, 1.62 V and 105 C, against 200. The model at those crossings gives 274.7 and 216.9, and 186.1 at ss, 1.98 V and −40 C.
+- Cause: as note 1, the output's slope follows the process and res corners through the working point, and at ff with res high the junction's share is least (2.4 % at 27 C), so the replica overcancels.
+- Attempt 1: the built design (k = 0.306, heads at 29 % of R). Attempt 2: the body's share 0.95 times, the best point for the locked corners in note 1, gives 262.0 ppm/C at ff with res high and 205.2 at ff, 1.62 V and 105 C. Attempt 3: the scan of k from 0.80 to 1.10 times and of the body's share of R from 0.72 to 1.0 times. 0.72 is the share of segments of w = 0.35, l = 0.5 um, heads at 49 % of R. Its best worst case over the locked corners and the three crossings is 210 ppm/C (k 0.300, body 0.72 times), with ss_cold at 174. Only heads at about 65 % of R (body 0.5 times, segments near l = 0.15 um) bring every point under 200 (180 ppm/C at k 0.281), and then tt rises to 108 ppm/C.
+- Status: listed on signoff/pending (crossing-tceff). The design keeps its sizes, which hold the locked corners with the most margin.
