@@ -47,12 +47,16 @@ simulated with the kit's models, junction areas and estimated wire loads.
 - Cause: the copy of I_REF that feeds the vbn diode was cascoded by vcas, and vcas is made from vbn. That closed a positive loop, vbn -> vcas -> vbn.
 - Fix: the copy has no cascode. L = 10 um keeps its V_DS error small. The same deck now takes 3,309 iterations.
 
-## 7. PSRR at 1 MHz: -18 dB against the 30 dB stretch row
+## 7. PSRR at 1 MHz: -18 dB against the 30 dB stretch row (attempts 1 to 4)
 
 - Run: `signoff sim signoff/nutrex.toml psrr` at tt, ss_cold and ff_hot.
 - Seen: -17.9 dB at tt. The rejection is 71.6 dB at 10 Hz and falls 20 dB a decade from the loop's dominant pole.
-- Cause: above the loop's crossover the gate line does not follow the supply. The OTA's ground-referenced second stage and its Miller capacitor hold vg, so the output PMOS sees the whole ripple.
-- Fix: not yet. A gate line referenced to vdd at high frequency (a capacitor from vg to vdd, or a vdd-referenced second stage) is to be tried. The row is a stretch row and gates nothing.
+- Cause: above the loop's crossover the gate line does not follow the supply. The OTA's ground-referenced second stage and its Miller capacitor hold vg, so the output PMOS sees the whole ripple as V_SG. The cascode bias vcas does not follow the supply either, since vbn copies vg. With the output gates forced onto vdd in a scratch deck the row still reads +13.5 dB at tt because of vcas alone. 30 dB asks that V_SG carry at most 0.4 % of the ripple.
+- Attempt 1: note 10, a vdd-referenced second stage, unstable.
+- Attempt 2: about 10 pF of cap_mim_m3_1 from vg to vdd in a cell of its own (extracted core, bias and start-up as schematics). psrr -15.0, -17.0 and -12.5 dB, phase margin 48.8 degrees at ss_cold against 55. The OTA's output is a low impedance to ground at 1 MHz through its Miller capacitor, and ideal capacitors in a scratch deck need 1 nF for +21 dB at tt.
+- Attempt 3: a gate-line driver, a PMOS diode of 20/1 um to vdd fed by a 2/2 um NMOS that the OTA sets, with the OTA's inputs swapped. psrr +17.9, +8.9 and +20.4 dB, phase margin 74.7, 60.8 and 79.1 degrees, idd 27.0 uA against the 18 uA target, accuracy 1.03, 1.45 and 2.13 %, TCeff 102.2, 158.2 and 149.4 ppm/C. The diode shares the mirror's V_SG, so its gm/ID stays near 8 to 12, and 0.4 % would need 25 to 37 uA in it, beyond the 30 uA supply row. The start-up deck's trapezoidal integration left a slow 1.5 % drift at tt (26.2 us), which gear integration removes (16.5, 17.2 and 17.9 us).
+- Attempt 4: the output gates through a three-section RC ladder of about 155 kOhm and 5 pF to vdd outside the loop, on the schematic (the drawn mirror shares one gate poly a row). psrr +30.8, +14.9 and +33.4 dB, but start-up takes 47.0, 51.1 and 45.9 us against 20, from the ladder's 5 us pole, and at ss_cold vcas still carries 24 % of the ripple.
+- Status: not adopted. The row is a stretch row and gates nothing, and every attempt that raises it spends a locked row or its margin (phase margin, start-up, supply current). The design keeps the ground-referenced OTA and stays at -17.5, -17.1 and -15.7 dB. The best figure, +17.9, +8.9 and +20.4 dB, is attempt 3's.
 
 ## 8. The dead core is not caught by the accuracy bench
 
