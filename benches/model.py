@@ -20,6 +20,7 @@ CODES = (0, 32, 63)
 CODE_TEMPS = (-40.0, 27.0, 105.0)
 SUPPLIES = (1.62, 1.98)                 # the supply slope, over the specified range
 VOUTS = (0.2, 1.1)                      # the output slope, over the compliance range
+GATE_FROM, GATE_TO, GATE_STEP = 0.5, 1.5, 0.01   # V below vdd, the mirror block's gate sweep
 NOISE_BAND = (10.0, 1e6)
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -111,34 +112,38 @@ def _pins(code: int, vdd: float) -> str:
                    for k, bit in enumerate(bench.code_bits(code)))
 
 
-def _points(wd: Path, deck: str, points: list[dict], names: tuple[str, ...]) -> list[dict]:
-    """Run one op a point (temp, alters), each printing `names` suffixed with its index."""
+def _points(wd: Path, deck: str, points: list[dict], names: tuple) -> list[dict]:
+    """Run each point (temp, alters, its analysis lines) and print `names` with its index.
+
+    A point's analysis defaults to one op; names are (name, expression) pairs, or a bare name
+    that the analysis itself defines as NAME_n.
+    """
     ctl = []
+    pairs = [(n, None) if isinstance(n, str) else n for n in names]
     for n, point in enumerate(points):
         ctl.append(f"option temp={point['temp']}")
         ctl += [f"alter {dev} dc = {value:.9g}" for dev, value in point["alter"].items()]
-        ctl.append("op")
-        ctl += [f"let {name}_{n} = {expr}" for name, expr in names]
-        ctl += [f'echo "{name}_{n} = $&{name}_{n}"' for name, _ in names]
+        ctl += [line.format(n=n) for line in point.get("analysis", ["op"])]
+        ctl += [f"let {name}_{n} = {expr}" for name, expr in pairs if expr]
+        ctl += [f'echo "{name}_{n} = $&{name}_{n}"' for name, _ in pairs]
     text = deck + ".control\n" + "\n".join(ctl) + '\necho "done = 1"\n.endc\n.end\n'
     fig = spice.run(text, wd, expect=("done",) + tuple(f"{name}_{n}" for n in range(len(points))
-                                                     for name, _ in names))
-    return [{name: fig[f"{name}_{n}"] for name, _ in names} for n in range(len(points))]
+                                                     for name, _ in pairs))
+    return [{name: fig[f"{name}_{n}"] for name, _ in pairs} for n in range(len(points))]
 
 
 def mirror_block(code: int, vdd: float, points: list[dict]) -> list[dict]:
-    """Mirror, trim and bias cells with branch a sinking I_a at V_a and b held at V_b.
+    """Mirror, trim and bias cells with a held at V_a and b at V_b, read where a takes I_a.
 
-    A servo on the gate line stands in for the OTA, so that V(a) sits at V_a. Its gain of
-    1e3 leaves V(a) about 1 mV high, which the cascode keeps from the ratio; at 1e5 the
-    operating point failed at ff_hot.
+    The gate line is swept from near vdd down, and every figure is read where the current
+    into a crosses I_a. An op under a servo on the gate line failed to converge at some
+    points (at ff_hot), while the sweep follows its own solution from point to point.
     """
     deck = spice.bench_prelude() + f"""
 Vsup vdd 0 {vdd}
 {_pins(code, vdd)}
-Iref a 0 5u
-Vhold h 0 0.6
-Eservo vg 0 a h 1e3
+Vg vg 0 {vdd}
+Vhold a 0 0.6
 Vb b 0 0.6
 Voa outa 0 {model.VOUT_NOM}
 Vob outb 0 {model.VOUT_NOM}
@@ -148,12 +153,17 @@ Xbias vdd 0 vg vcas vbn nutrex_bias
 """
     runs = []
     for p in points:
-        alter = {"Iref": p["i_a"], "Vhold": p["v_a"], "Vb": p["v_b"], "Vsup": p["vdd"],
-                 "Voa": p["vout"], "Vob": p["vout"]}
+        alter = {"Vhold": p["v_a"], "Vb": p["v_b"], "Vsup": p["vdd"], "Voa": p["vout"],
+                 "Vob": p["vout"]}
         alter.update({f"Vt{k}": p["vdd"] * bit for k, bit in enumerate(bench.code_bits(p["code"]))})
-        runs.append({"temp": p["temp"], "alter": alter})
-    names = (("ioa", "i(Voa)"), ("ib", "i(Vb)"), ("vgate", "v(vg)"))
-    return _points(bench.workdir("mirror"), deck, runs, names)
+        target = f"{p['i_a']:.9g}"
+        runs.append({"temp": p["temp"], "alter": alter, "analysis": [
+            f"dc Vg {p['vdd'] - GATE_FROM:.4f} {p['vdd'] - GATE_TO:.4f} {-GATE_STEP}",
+            "let ia = i(Vhold)",
+            f"meas dc vgate_{{n}} when ia={target}",
+            f"meas dc ioa_{{n}} find i(Voa) when ia={target}",
+            f"meas dc ib_{{n}} find i(Vb) when ia={target}"]})
+    return _points(bench.workdir("mirror"), deck, runs, ("ioa", "ib", "vgate"))
 
 
 def ota_block(vdd: float, points: list[dict]) -> list[dict]:

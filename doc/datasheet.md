@@ -181,18 +181,22 @@ extracted with capacitance.
 
 The macro has no floorplan or outline yet.
 
+The outlines of the seven leaf cells add up to 18,900 µm², more than half of it the OTA with its
+Miller capacitor.
+
 ![the drawn core cells](img/core.png)
 
 ## Not met
 
-These stand on signoff/pending with their reasons.
+These stand on signoff/pending with their reasons, and doc/failures.md records the attempts on
+each. The stretch rows' figures are in the results table above.
 
-| item | figure | against |
+| item | best attempt, not adopted | against |
 |---|---|---|
-| stretch row tceff ≤ 100 ppm/°C | 99.7, 141.9 and 154.8 ppm/°C at tt, ss_cold and ff_hot | 100 ppm/°C |
-| stretch row PSRR at 1 MHz | −17.5, −17.1 and −15.7 dB | 30 dB |
-| crossing ss with res low | reading 12.84 µA needs code 69 | codes 0 to 63 |
-| crossing tceff | 276.8 ppm/°C at ff with res high, 219.3 at ff, 1.62 V and 105 °C | 200 ppm/°C |
+| stretch row tceff | 143 ppm/°C worst of the three corners, from the model with the resistor's body share 0.95 times | 100 ppm/°C |
+| stretch row psrr_1mhz | +17.9, +8.9 and +20.4 dB with a gate-line driver, at 27 µA of supply current | 30 dB |
 
-The crossings are run outside CI (doc/crossings.md). The stretch rows' figures are from the same
-run as the table.
+Two crossings of the specification's ranges, run outside CI on the schematic
+(doc/crossings.md), are listed as well. At ss with res low the reading is 12.84 µA, which needs
+code 69, beyond the trim range. At ff with res high TCeff is 276.8 ppm/°C, and at ff, 1.62 V and
+105 °C it is 219.3 ppm/°C, against 200.

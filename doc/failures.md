@@ -101,11 +101,12 @@ simulated with the kit's models, junction areas and estimated wire loads.
 - Analysis: with the reading taken at code 32, the code for a reading I is c* = (W0 + 32)·I/(10 uA) − W0, whatever W_out. Holding 7.77 and 12.84 uA with two codes to spare at each end needs (W0 + 61)/(W0 + 2) ≥ 1.653, so W0 ≤ 88 units. The step at code 0 is then 1.14 % and the quantisation 0.57 %, over its 0.51 % budget line, and the mirror's reference and output arrays change size.
 - Status: listed on signoff/pending. The trim range stays at W0 = 98, which holds the locked corners with codes 20 to 43.
 
-## 14. Model bench: the mirror block's operating point failed at ff_hot
+## 14. Model bench: the mirror block's operating point failed
 
-- Run: `python3 benches/model.py` through signoff at ff_hot, first cut.
-- Seen: "Transient op failed, timestep too small" at 40 C in the mirror block, whose gate line is set by a voltage-controlled servo of gain 1e5 on V(a).
-- Fix: a servo gain of 1e3. V(a) sits about 1 mV above its set point, which the cascodes keep from the ratio, and every point converges at the three corners.
+- Run: `python3 benches/model.py` through signoff at ff_hot, first cut, and the fault replica_on_a at ff_hot in `make signoff` after nutrex_trim was drawn.
+- Seen: "Transient op failed, timestep too small" in the mirror block, whose gate line was set by a voltage-controlled servo on V(a): at 40 C with a gain of 1e5, and at 55 C with a gain of 1e3 once the fault moved the trim code.
+- Cause: each op started from scratch under a high-gain servo around the whole mirror, trim and bias cells.
+- Fix: no servo. a and b are held by sources, the gate line is swept from 0.5 to 1.5 V below vdd in 10 mV steps, and each figure is read where the current into a crosses I_a. A .dc sweep follows its own solution from point to point. At 2 mV steps the ratios agree to within 1e-6.
 
 ## 15. Model: supply slope taken below the supply range
 
