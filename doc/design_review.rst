@@ -6,9 +6,8 @@ its first reading, S1–S4 from its second and R1–R4 from revision 2. Severity
 case breaks a locked row or stops the part, medium where it spends a budget or hides a fault from
 a bench, low where it only spends a margin.
 
-Figures are from ``signoff run signoff/nutrex.toml`` of 2026-12-25, with nutrex_ztc,
-nutrex_rref, nutrex_ota and nutrex_mirror extracted from their layouts with capacitance and
-nutrex_trim, nutrex_bias and nutrex_startup as schematics, unless the row names another run.
+Figures are from ``signoff run signoff/nutrex.toml`` of 2026-12-25, with every leaf cell
+extracted from its layout with capacitance, unless the row names another run.
 Three figures given without corners are at tt, ss_cold and ff_hot in that order.
 ``make sizing`` computes the ideal loop from the kit's models, and ``make crossings`` runs
 outside CI on the schematic.
@@ -54,7 +53,7 @@ outside CI on the schematic.
      - high
      - The start-up senses a PMOS copy of the branch current on vg through its own cascode on
        vcas and feeds vbn until that copy passes half its working value (doc/failures.md, note 5).
-     - startup gives the worst t_settle over codes 0, 32 and 63 as 13.58, 12.55 and 18.85 µs
+     - startup gives the worst t_settle over codes 0, 32 and 63 as 13.53, 12.54 and 18.84 µs
        against 20 µs. The 15 µs design target is missed at ff_hot, where the schematic gives
        18.4 µs (doc/failures.md, note 9).
    * - O4
@@ -72,8 +71,8 @@ outside CI on the schematic.
      - medium
      - Mirror fingers are pfet_01v8 0.42/10 µm at gm/ID 7.9, and one finger is two trim units
        (S3).
-     - loop gives the gate line at code 63 as 9.744, 10.02 and 9.381 pF against the 10 pF
-       budget, 0.2 % over at ss_cold. output_match gives 0.2968 % σ at tt over 50 samples,
+     - loop gives the gate line at code 63 as 9.811, 10.08 and 9.447 pF against the 10 pF
+       budget, 0.8 % over at ss_cold. output_match gives 0.2983 % σ at tt over 50 samples,
        against 0.5 %.
    * - L1
      - The junction is worst at ss, res low, 1.98 V, 105 °C, outside the locked corners.
@@ -103,8 +102,8 @@ outside CI on the schematic.
      - Code 0 or 63 hides an instability or a failed start-up that code 32 does not show.
      - medium
      - loop, startup and function run codes 0, 32 and 63 and print the worst.
-     - loop is worst at code 63, with 72.41°, 60.19° and 92.53° against 55° and the 60° design
-       target. startup is worst at code 63 at tt and ff_hot and at code 0 at ss_cold (O3,
+     - loop is worst at code 63, with 72.24°, 59.88° and 92.45° against 55°, and 0.1° under the 60°
+       design target at ss_cold. startup is worst at code 63 at tt and ff_hot and at code 0 at ss_cold (O3,
        doc/results.md).
    * - L5
      - A model fitted at 27 °C alone, or on α1 alone, misses the sweep's ends by more than 1 %.
@@ -113,7 +112,7 @@ outside CI on the schematic.
        without TC, the ZTC cell's I_D + I_J and the replica's k·I_J over V at every 1 °C from
        −40 to 105 °C, the OTA's offset and the mirror's ratios every 5 °C, each from block runs
        of the model bench at the same corner with the core extracted.
-     - model_agreement gives 0.0014, 0.0017 and 0.0030 % against 1 %. The fault replica_on_a
+     - model_agreement gives 0.0018, 0.0016 and 0.0031 % against 1 %. The fault replica_on_a
        (the replica wired to a in the top cell, which no block bench sees) moves it to 24.5 %
        at tt. tests/test_model.py checks the loop, the resistor law and the agreement measure
        on known answers.
@@ -143,7 +142,8 @@ outside CI on the schematic.
      - Unit mismatch and the V_GS shift with code make the trim law itself err.
      - medium
      - One trim unit is half a mirror finger of the same size, the LSB two fingers in series.
-     - trim over 30 samples gives 0.4891, 0.599 and 0.48 % against 1 %.
+     - trim over 30 samples gives 0.851, 0.756 and 0.683 % against 1 %, with the trim arrays
+       drawn. With them as schematics it gave 0.489, 0.599 and 0.48 %.
    * - B5
      - A two-stage OTA with an lvt input and ≥ 75 µS of second-stage g_m does not fit 4 µA.
      - low

@@ -21,7 +21,7 @@ The sensitivities are the model's at tt, 27 °C and 1.8 V, at the record's code 
 
 The OTA's offset makes the largest part. The production trim reads outa at 27 °C, so it takes outa's spread out at that temperature to within its step. It scales both outputs together, so it leaves the spread of outa against outb.
 
-The figure of outa against outb is the mirror block's 100·(outa − outb)/mean over its samples, with outa = ratio_a·5 µA and outb = ratio_b·ib, as the output match bench prints it for the whole macro. The whole macro's mismatch is judged by the trim and output_match rows of signoff/nutrex.toml. Its output_match row read 0.297 % sigma over 50 samples at tt in the last clean-clone sign-off run, known to about ±10 %.
+The figure of outa against outb is the mirror block's 100·(outa − outb)/mean over its samples, with outa = ratio_a·5 µA and outb = ratio_b·ib, as the output match bench prints it for the whole macro. The whole macro's mismatch is judged by the trim and output_match rows of signoff/nutrex.toml. Its output_match row read 0.298 % sigma over 50 samples at tt in the sign-off run of 2026-12-25 with every leaf cell extracted, known to about ±10 %.
 
 The mirror's two figures share branch a's devices and correlate, with a coefficient of 0.58 over these samples. Taken together in each sample they make 0.387 % of outa's sigma in place of 0.573 % apart, which gives outa 0.893 % in place of 0.988 %.
 
@@ -35,9 +35,9 @@ Each block runs 30 mismatch samples at tt, 27 °C, with the kit's mismatch on an
 
 | Block | Command | Finished |
 |---|---|---|
-| nutrex_ztc | `signoff sim signoff/nutrex_ztc.toml ztc --corner tt --samples 30 -j 2 --out build/mismatch/ztc` | 2026-12-25 02:00 UTC |
-| nutrex_rref | `signoff sim signoff/nutrex_rref.toml rref --corner tt --samples 30 -j 2 --out build/mismatch/rref` | 2026-12-25 02:00 UTC |
-| nutrex_ota | `signoff sim signoff/nutrex_ota.toml ota --corner tt --samples 30 -j 2 --out build/mismatch/ota` | 2026-12-25 02:00 UTC |
-| nutrex_mirror | `signoff sim signoff/nutrex_mirror.toml mirror --corner tt --samples 30 -j 2 --out build/mismatch/mirror` | 2026-12-25 02:00 UTC |
+| nutrex_ztc | `signoff sim signoff/nutrex_ztc.toml ztc --corner tt --samples 30 -j 2 --out build/mismatch/ztc` | 2026-12-25 03:39 UTC |
+| nutrex_rref | `signoff sim signoff/nutrex_rref.toml rref --corner tt --samples 30 -j 2 --out build/mismatch/rref` | 2026-12-25 03:39 UTC |
+| nutrex_ota | `signoff sim signoff/nutrex_ota.toml ota --corner tt --samples 30 -j 2 --out build/mismatch/ota` | 2026-12-25 03:39 UTC |
+| nutrex_mirror | `signoff sim signoff/nutrex_mirror.toml mirror --corner tt --samples 30 -j 2 --out build/mismatch/mirror` | 2026-12-25 03:40 UTC |
 
-The sensitivities come from the model bench's record at tt (build/model/spec/model/tt/record/model), written 2026-12-25 01:57 UTC. This page is written by `python3 doc/make_mismatch.py` with the four run folders and the record.
+The sensitivities come from the model bench's record at tt (build/model/spec/model/tt/record/model), written 2026-12-25 03:34 UTC. This page is written by `python3 doc/make_mismatch.py` with the four run folders and the record.

@@ -110,6 +110,8 @@ unit mismatch and the shift of V_GS with the code. At ss_cold, 1.62 V and −40 
 0.55 % at code 0 and 0.59 % at code 63, over that allowance. The run has no point at ss at 27 °C
 and 1.8 V, where the trim is made.
 
-The trim bench of the same run trims 30 mismatch samples a corner at 27 °C and 1.8 V with
-code_for and measures outa again. Its worst errors are 0.489 %, 0.599 % and 0.48 % at tt, ss_cold
-and ff_hot, against the limit of 1 %.
+The trim bench trims 30 mismatch samples a corner at 27 °C and 1.8 V with code_for and
+measures outa again. In that run its worst errors were 0.489 %, 0.599 % and 0.48 % at tt,
+ss_cold and ff_hot, against the limit of 1 %. With the trim arrays drawn and extracted they are
+0.851 %, 0.756 % and 0.683 % (signoff run signoff/nutrex.toml of 2026-12-25, every leaf cell
+extracted).
