@@ -896,9 +896,9 @@ def trim_logic(cell, x, y):
     first, second = top + 0.95, top + 1.5
     for index, level, gate in ((0, first, head(p[3])), (1, second, head(n[2]))):
         x_strip = strip(n[index], 1)
-        devices.via1_narrow(cell, x_strip, y + 0.21)
-        devices.via1_narrow(cell, x_strip, base + 0.5)
-        devices.via1_narrow(cell, x_strip, level)
+        devices.via1_pad(cell, x_strip, y + 0.21, 0.13)
+        devices.via1_pad(cell, x_strip, base + 0.5, 0.13)
+        devices.via1_pad(cell, x_strip, level, 0.13)
         devices.box(cell, "met2", x_strip - 0.13, y + 0.05, x_strip + 0.13, base + 0.66)
         devices.box(cell, "met1", x_strip - 0.13, level - 0.115, gate + 0.115, level + 0.115)
     g1 = head(n[1])
@@ -910,14 +910,14 @@ def trim_logic(cell, x, y):
 
     # g: transmission gate and pull-up drains
     g = strip(n[2], 1)
-    devices.via1_narrow(cell, g, y + 0.21)
-    devices.via1_narrow(cell, g, base + 0.21)
+    devices.via1_pad(cell, g, y + 0.21, 0.13)
+    devices.via1_pad(cell, g, base + 0.21, 0.13)
     devices.box(cell, "met1", p[2][0][1][0], base + 0.05, p[3][0][0][2], base + 0.37)
 
     # vg: transmission gate sources
     vg_n, vg_p = strip(n[2], 0), strip(p[3], 1)
-    devices.via1_narrow(cell, vg_n, y + 0.21)
-    devices.via1_narrow(cell, vg_p, base + 0.21)
+    devices.via1_pad(cell, vg_n, y + 0.21, 0.13)
+    devices.via1_pad(cell, vg_p, base + 0.21, 0.13)
     return n[0][1][0], g, (vg_n, vg_p)
 
 

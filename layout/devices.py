@@ -276,19 +276,12 @@ def mcon_pad(cell, x, y):
     return box(cell, "met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
 
 
-def via1_pad(cell, x, y):
-    """One via1 centred at (x, y) with met1 and met2 pads; returns the met2 box."""
+def via1_pad(cell, x, y, half_width=0.16):
+    """One via1 centred at (x, y) with met1 and met2 pads 0.32 tall; returns the met2 box.
+    half_width 0.13 fits the strips of one short device."""
     box(cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    box(cell, "met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-    return box(cell, "met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-
-
-def via1_narrow(cell, x, y):
-    """One via1 centred at (x, y) with met1 and met2 pads 0.26 wide and 0.32 tall, for strips
-    of one short device; returns the met2 box."""
-    box(cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    box(cell, "met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-    return box(cell, "met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    box(cell, "met1", x - half_width, y - 0.16, x + half_width, y + 0.16)
+    return box(cell, "met2", x - half_width, y - 0.16, x + half_width, y + 0.16)
 
 
 def via2_pad(cell, x, y):
