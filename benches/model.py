@@ -36,6 +36,10 @@ def block_temps() -> np.ndarray:
     return np.arange(T_START, T_STOP + 0.5, BLOCK_STEP, dtype=float)
 
 
+def core_temps() -> np.ndarray:
+    return np.arange(T_START, T_STOP + 0.5, CORE_STEP, dtype=float)
+
+
 def core_block() -> model.Core:
     """The ztc cell with a = b = V over V and T, and kit fingers with their channel off."""
     wd = bench.workdir("core")
@@ -63,7 +67,7 @@ echo "swept = 1"
 """
     spice.run(deck, wd, expect=("swept",))
     volts = np.round(np.arange(V_START, V_STOP + V_STEP / 2, V_STEP), 6)
-    temps = np.arange(T_START, T_STOP + 0.5, CORE_STEP, dtype=float)
+    temps = core_temps()
     shape = (temps.size, volts.size)
     cell = measure.read_wrdata(wd / "cell", 4)
     finger = measure.read_wrdata(wd / "finger", 4)
@@ -100,16 +104,11 @@ echo "swept = 1"
 """
     spice.run(deck, wd, expect=("swept",))
     data = measure.read_wrdata(wd / "resistor", 6)
-    temps = np.arange(T_START, T_STOP + 0.5, CORE_STEP, dtype=float)
+    temps = core_temps()
     if data.shape[0] != temps.size or not np.allclose(data[:, 0], temps):
         raise measure.MeasureError("resistor: temperature column is not the sweep")
     return model.Resistor.from_sweeps(temps, -0.6 / data[:, 1], -0.01 / data[:, 3],
                                       -0.01 / data[:, 5])
-
-
-def _pins(code: int, vdd: float) -> str:
-    return "".join(f"Vt{k} p{k} 0 {vdd * bit}\nRt{k} p{k} t{k} 1k\n"
-                   for k, bit in enumerate(bench.code_bits(code)))
 
 
 def _points(wd: Path, deck: str, points: list[dict], names: tuple) -> list[dict]:
@@ -141,7 +140,7 @@ def mirror_block(code: int, vdd: float, points: list[dict]) -> list[dict]:
     """
     deck = spice.bench_prelude() + f"""
 Vsup vdd 0 {vdd}
-{_pins(code, vdd)}
+{bench.trim_pins(code, vdd)}
 Vg vg 0 {vdd}
 Vhold a 0 0.6
 Vb b 0 0.6
@@ -208,7 +207,7 @@ def blocks(code: int, vdd: float, core: model.Core, resistor: model.Resistor) ->
     points = over_t + by_code + slopes
     for p, m in zip(points, mirror_block(code, vdd, points)):
         p["vg"] = m["vgate"]
-        p["ratio_error"] = m["ioa"] / (p["i_a"] * model.W_OUT / trim.w_ref(p["code"])) - 1
+        p["ratio_error"] = m["ioa"] / (p["i_a"] * trim.W_OUT_UNITS / trim.w_ref(p["code"])) - 1
         p["branch_error"] = m["ib"] / p["i_a"] - 1
     for p, o in zip(points, ota_block(vdd, points)):
         p["offset"] = o["vos"]

@@ -17,14 +17,18 @@ def code_bits(code: int) -> list[int]:
     return [(code >> k) & 1 for k in range(BITS)]
 
 
+def trim_pins(code: int, vdd: float) -> str:
+    """Sources Vt0..Vt5 driving nodes t0..t5 to the code's levels through 1 kOhm."""
+    return "".join(f"Vt{k} p{k} 0 {vdd * bit}\nRt{k} p{k} t{k} 1k\n"
+                   for k, bit in enumerate(code_bits(code)))
+
+
 def surroundings(code: int, vdd: float, vout: float) -> str:
     """The macro with its supply, trim pins and two output compliance sources."""
     lines = [f".include {ROOT / 'ip' / 'nutrex.spice'}",
-             f"Vsup vsup 0 {vdd}", "Rsup vsup vdd 1"]
-    for k, bit in enumerate(code_bits(code)):
-        lines += [f"Vt{k} p{k} 0 {vdd * bit}", f"Rt{k} p{k} t{k} 1k"]
-    lines += [f"Voa qa 0 {vout}", "Roa outa qa 100", f"Vob qb 0 {vout}", "Rob outb qb 100",
-              "Xdut vdd 0 outa outb t0 t1 t2 t3 t4 t5 nutrex"]
+             f"Vsup vsup 0 {vdd}", "Rsup vsup vdd 1", trim_pins(code, vdd).rstrip("\n"),
+             f"Voa qa 0 {vout}", "Roa outa qa 100", f"Vob qb 0 {vout}", "Rob outb qb 100",
+             "Xdut vdd 0 outa outb t0 t1 t2 t3 t4 t5 nutrex"]
     return "\n".join(lines) + "\n"
 
 

@@ -11,9 +11,7 @@ import numpy as np
 from nutrex import trim
 
 T_NOM = 30.0       # the kit's tnom for res_high_po: the body law is expanded about it
-W_OUT = 260        # output side of the mirror, in trim units
 VOUT_NOM = 0.65    # output voltage of the block runs and of the trim reading
-VDD_TRIM = 1.8
 T_TRIM = 27.0
 
 
@@ -242,7 +240,7 @@ class Model:
             raise ModelError(f"code {code!r} is not in 0..63")
         e_r, _, _ = self.mirror.at(t, vdd, code)
         _, _, i_a = self.working_point(t, vdd, code)
-        return (i_a * W_OUT / trim.w_ref(code) * (1 + e_r)
+        return (i_a * trim.W_OUT_UNITS / trim.w_ref(code) * (1 + e_r)
                 * (1 + self.mirror.g_out * (vout - VOUT_NOM)))
 
     def curve(self, temps, vdd=None, code=None, vout=VOUT_NOM) -> np.ndarray:
@@ -267,7 +265,6 @@ class Model:
         out = {name: (m.iout(t) / base - 1) / step for name, m in shifted.items()}
         out["mirror"] = 1.0
         return out
-
 
     # records
 
