@@ -120,7 +120,7 @@ def main(argv=None) -> int:
         for c in CORNERS:
             v = per.get(c)
             cells.append(cell(v, worst_max) if v else ("not measured" if not per else "—"))
-        origin = "model against extracted core" if row == "model_agreement" else "extracted core"
+        origin = "model against extracted cells" if row == "model_agreement" else "extracted cells"
         table.append(f"| {row} ({unit}) | {LIMITS[row]} | " + " | ".join(cells) + f" | {origin} |")
     table_text = "\n".join(table)
 
