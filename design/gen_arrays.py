@@ -29,7 +29,7 @@ SEGMENT_W, SEGMENT_L = 1.0, 2.0
 SEGMENTS = 129
 
 # switches and pin inverters, static
-SW_W, SW_L = 0.42, 0.15
+SW_W, SW_L = 0.42, 0.5
 INV_WN, INV_WP, INV_L = 0.42, 1.0, 0.15
 
 
