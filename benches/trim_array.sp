@@ -1,10 +1,10 @@
-Nutrex trim arrays: each bit alone into sa and sb against 2^k units of one typed finger, off bits' leakage (x0 to x5, xoff nutrex_trim)
+Nutrex trim arrays: each bit alone into sa and sb against 2^k units of one typed finger, leakage into vg at codes 0 and 63 (x0 to x5, xoff, xon nutrex_trim)
 .param ifinger={5u/65} vsd=0.32
 Vsup vdd 0 {vdd}
 
 * gate line: one mirror finger as a diode at its share of the code-32 reference branch
-* (5 uA over 49 + 16 fingers), buffered as the OTA drives it: the off switches of seven
-* copies leak more than the diode's current into vg at ff and 105 C
+* (5 uA over 49 + 16 fingers), buffered as the OTA drives it, so that the leakage of eight
+* copies into vg does not move it
 Iref vgr 0 {ifinger}
 XMR vgr vgr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Evg vg 0 vgr 0 1
@@ -16,7 +16,7 @@ Vd d 0 {vdd-vsd}
 XMU du vg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Vu du d 0
 
-* one copy a bit with only that bit on, and one with every bit off
+* one copy a bit with only that bit on, one with every bit off and one with every bit on
 X0 vdd 0 vg sa0 sb0 vdd 0 0 0 0 0 nutrex_trim
 X1 vdd 0 vg sa1 sb1 0 vdd 0 0 0 0 nutrex_trim
 X2 vdd 0 vg sa2 sb2 0 0 vdd 0 0 0 nutrex_trim
@@ -25,6 +25,8 @@ X4 vdd 0 vg sa4 sb4 0 0 0 0 vdd 0 nutrex_trim
 X5 vdd 0 vg sa5 sb5 0 0 0 0 0 vdd nutrex_trim
 Xoff vdd 0 vgoff saoff sboff 0 0 0 0 0 0 nutrex_trim
 Vgoff vg vgoff 0
+Xon vdd 0 vgon saon sbon vdd vdd vdd vdd vdd vdd nutrex_trim
+Vgon vg vgon 0
 Va0 sa0 d 0
 Vb0 sb0 d 0
 Va1 sa1 d 0
@@ -39,6 +41,8 @@ Va5 sa5 d 0
 Vb5 sb5 d 0
 Vaoff saoff d 0
 Vboff sboff d 0
+Vaon saon d 0
+Vbon sbon d 0
 
 .control
 op
@@ -72,7 +76,6 @@ let unit_na = 1e9*unit
 let leak_na = 1e9*max(i(Vaoff), i(Vboff))
 let leak_step_pct = 100*max(i(Vaoff), i(Vboff))/unit
 let vg_v = v(vg)
-let vg_leak_na = -1e9*i(Vgoff)
 echo "unit_na = $&unit_na"
 echo "step_error_pct = $&worst_step"
 echo "weight_error_pct = $&worst_weight"
@@ -80,6 +83,13 @@ echo "ab_error_pct = $&worst_ab"
 echo "off_leak_na = $&leak_na"
 echo "off_leak_step_pct = $&leak_step_pct"
 echo "vg_v = $&vg_v"
-echo "off_vg_leak_na = $&vg_leak_na"
+
+* leakage into vg at codes 0 and 63, positive into vg
+let vg_leak_c0 = -1e9*i(Vgoff)
+let vg_leak_c63 = -1e9*i(Vgon)
+let vg_leak = max(abs(vg_leak_c0), abs(vg_leak_c63))
+echo "vg_leak_c0_na = $&vg_leak_c0"
+echo "vg_leak_c63_na = $&vg_leak_c63"
+echo "vg_leak_na = $&vg_leak"
 .endc
 .end

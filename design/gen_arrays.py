@@ -29,6 +29,9 @@ SEGMENT_W, SEGMENT_L = 1.0, 2.0
 SEGMENTS = 129
 
 # switches and pin inverters, static
+# Switches and pull-ups are L = 0.5 um for leakage into vg: at 0.15 um they leaked 20 nA at
+# ff_hot (signoff run signoff/nutrex_trim.toml), which a one-stage OTA carries as an input
+# error I_leak/g_m.
 SW_W, SW_L = 0.42, 0.5
 INV_WN, INV_WP, INV_L = 0.42, 1.0, 0.15
 
