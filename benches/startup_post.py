@@ -1,4 +1,4 @@
-"""Post of the start-up bench: the .op states checked, then t_settle_us per code."""
+"""Post of the start-up bench: the .op states checked, then t_settle_us and peak over final per code."""
 from __future__ import annotations
 
 import os
@@ -12,7 +12,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from nutrex.bench import run_command  # noqa: E402
-from nutrex.measure import MeasureError, read_wrdata, settle_time  # noqa: E402
+from nutrex.measure import MeasureError, peak_ratio, read_wrdata, settle_time  # noqa: E402
 from nutrex.trim import MIDSCALE, w_ref  # noqa: E402
 
 CODES = (0, 32, 63)
@@ -35,8 +35,8 @@ def read_op_ua(path) -> float:
     return float(data[0, 0]) * 1e6
 
 
-def read_tran_ua(path) -> tuple[np.ndarray, np.ndarray]:
-    """(t in s, outa in uA) from a two-column wrdata file running from t = 0 to >= 60 us."""
+def read_tran_ua(path, t_stop_min: float = T_STOP_MIN_S) -> tuple[np.ndarray, np.ndarray]:
+    """(t in s, outa in uA) from a two-column wrdata file running from t = 0 to >= t_stop_min."""
     data = read_wrdata(path, 2)
     t, i = data[:, 0], data[:, 1] * 1e6
     if t.size < 2:
@@ -45,9 +45,9 @@ def read_tran_ua(path) -> tuple[np.ndarray, np.ndarray]:
         raise PostError(f"{path}: time is not increasing")
     if abs(t[0]) > 1e-12:
         raise PostError(f"{path}: starts at {t[0]:.4g} s, not at the start of the ramp (0 s)")
-    if t[-1] < T_STOP_MIN_S * (1.0 - 1e-9):
+    if t[-1] < t_stop_min * (1.0 - 1e-9):
         raise PostError(f"{path}: stops at {t[-1] * 1e6:.4g} us, the bench needs >= "
-                        f"{T_STOP_MIN_S * 1e6:g} us")
+                        f"{t_stop_min * 1e6:g} us")
     return t, i
 
 
@@ -78,23 +78,36 @@ def check_op(iop_ua: dict[int, float]) -> None:
                             "not this code's working point")
 
 
-def figures(run_dir) -> list[tuple[str, float]]:
-    """All checks, then the figures as (name, value) in print order."""
+def settling(run_dir, t_stop_min: float = T_STOP_MIN_S) -> tuple[dict, dict, dict]:
+    """All checks, then ({code: t_settle in us}, {code: peak over final}, {code: .op in uA}).
+
+    A .op that is no working core leaves the peaks empty.
+    """
     d = Path(run_dir)
     check_log(d / "run.log")
     iop = {c: read_op_ua(d / f"op_c{c}.txt") for c in CODES}
-    tran = {c: read_tran_ua(d / f"tran_c{c}.txt") for c in CODES}
+    tran = {c: read_tran_ua(d / f"tran_c{c}.txt", t_stop_min) for c in CODES}
     # a zero state shared by the .op and the transient would settle at once, so a .op that is
     # no working core gives every code the stop time: never settled
     try:
         check_op(iop)
     except PostError as exc:
-        print(f"startup_post: {exc}; t_settle is the stop time", file=sys.stderr)
-        settle = {c: tran[c][0][-1] * 1e6 for c in CODES}
-    else:
-        settle = {c: settle_time(*tran[c], iop[c], tol=SETTLE_TOL) * 1e6 for c in CODES}
+        print(f"startup_post: {exc}; t_settle is the stop time and no peak ratio is printed",
+              file=sys.stderr)
+        return {c: tran[c][0][-1] * 1e6 for c in CODES}, {}, iop
+    settle = {c: settle_time(*tran[c], iop[c], tol=SETTLE_TOL) * 1e6 for c in CODES}
+    peak = {c: peak_ratio(tran[c][1], iop[c]) for c in CODES}
+    return settle, peak, iop
+
+
+def figures(run_dir) -> list[tuple[str, float]]:
+    """All checks, then the figures as (name, value) in print order."""
+    settle, peak, iop = settling(run_dir)
     out = [("t_settle_us", settle[c]) for c in CODES]
     out += [(f"t_settle_c{c}_us", settle[c]) for c in CODES]
+    if peak:
+        out += [(f"peak_ratio_c{c}", peak[c]) for c in CODES]
+        out.append(("peak_ratio", max(peak.values())))
     out += [(f"iop_c{c}_ua", iop[c]) for c in CODES]
     return out
 

@@ -88,6 +88,15 @@ def settle_time(t, y, final, tol: float = 0.01) -> float:
     return float(t[k] + frac * (t[k + 1] - t[k]))
 
 
+def peak_ratio(y, final) -> float:
+    """Largest sample of y over final. final must be > 0: a dead core's final value of 0 raises."""
+    y = _real(y, "y")
+    final = _scalar(final, "final")
+    if final <= 0.0:
+        raise MeasureError(f"final value {final} is not positive: no current to compare with")
+    return float(y.max() / final)
+
+
 # accuracy
 
 

@@ -6,9 +6,9 @@ import numpy as np
 import pytest
 
 from nutrex import spice
-from nutrex.measure import (MeasureError, check_alive, complex_column, phase_margin_deg,
-                            read_wrdata, settle_time, supply_sens_pct_v, tceff_ppm,
-                            tian_loop_gain, unity_freq_hz, worst_error_pct)
+from nutrex.measure import (MeasureError, check_alive, complex_column, peak_ratio,
+                            phase_margin_deg, read_wrdata, settle_time, supply_sens_pct_v,
+                            tceff_ppm, tian_loop_gain, unity_freq_hz, worst_error_pct)
 
 CASES = Path(__file__).resolve().parent / "cases"
 GARBLED = [[], [1.0, float("nan")], [1.0, float("inf")], ["a", "b"], [True, False], None]
@@ -63,6 +63,26 @@ def test_settle_mismatch_and_order():
         settle_time([0.0, 1.0, 2.0], [1.0, 1.0], 1.0)
     with pytest.raises(MeasureError):
         settle_time([0.0, 2.0, 1.0], [1.0, 1.0, 1.0], 1.0)
+
+
+# peak_ratio
+
+
+def test_peak_known_answer():
+    assert peak_ratio([0.0, 3.0, 12.0, 10.0], 6.0) == pytest.approx(2.0)
+    assert peak_ratio([0.0, 4.0, 5.0], 10.0) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("final", [0.0, -1.0, float("nan"), "x"])
+def test_peak_bad_final(final):
+    with pytest.raises(MeasureError):
+        peak_ratio([0.0, 1.0], final)
+
+
+@pytest.mark.parametrize("y", GARBLED)
+def test_peak_garbled(y):
+    with pytest.raises(MeasureError):
+        peak_ratio(y, 1.0)
 
 
 # worst_error_pct

@@ -65,6 +65,16 @@ def settle_of(out):
             if n.startswith("t_settle_c")}
 
 
+def peak_of(out):
+    return {int(n[len("peak_ratio_c"):]): v for n, v in out if n.startswith("peak_ratio_c")}
+
+
+def overshoot(final, peak, tau=2e-6):
+    """0 during the ramp, then a jump to peak * final decaying to final with tau."""
+    return np.where(T < T_RAMP, 0.0,
+                    final * (1.0 + (peak - 1.0) * np.exp(-(T - T_RAMP) / tau)))
+
+
 def assert_never_settles(d, word):
     res = run_post(d)
     assert res.returncode == 0, res.stderr
@@ -139,6 +149,50 @@ def test_transient_off_its_op_value_gives_stop_time(tmp_path):
     assert got[32] == pytest.approx(60.0)
 
 
+def test_known_peak_ratios(tmp_path):
+    peaks = {0: 1.5, 32: 3.0, 63: 1.2}
+    write_run(tmp_path, tran={c: (T, overshoot(LAW[c], peaks[c])) for c in CODES})
+    out = figures(tmp_path)
+    assert peak_of(out) == {c: pytest.approx(peaks[c], rel=1e-6) for c in CODES}
+    assert [v for n, v in out if n == "peak_ratio"] == [pytest.approx(3.0, rel=1e-6)]
+    # each figure once, in code order, the worst after them
+    names = [n for n, _ in out if n.startswith("peak_ratio")]
+    assert names == ["peak_ratio_c0", "peak_ratio_c32", "peak_ratio_c63", "peak_ratio"]
+
+
+def test_rising_peak_is_below_one(tmp_path):
+    write_run(tmp_path)
+    got = peak_of(figures(tmp_path))
+    for c in CODES:
+        assert got[c] == pytest.approx(1.0 - math.exp(-25.0), abs=1e-9)
+
+
+def test_peak_against_the_op_value(tmp_path):
+    # the transient ends at half of its .op value, a factor of 2: the ratio is to the .op
+    tran = {c: (T, overshoot(LAW[c] * (0.5 if c == 32 else 1.0), 3.0)) for c in CODES}
+    got = peak_of(figures(write_run(tmp_path, tran=tran)))
+    assert got[32] == pytest.approx(1.5, rel=1e-6)
+    assert got[0] == pytest.approx(3.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("worst", [0, 63])
+def test_worst_peak_in_both_orders(tmp_path, worst):
+    peaks = {c: (4.0 if c == worst else 1.5) for c in CODES}
+    write_run(tmp_path, tran={c: (T, overshoot(LAW[c], peaks[c])) for c in CODES})
+    out = figures(tmp_path)
+    assert dict(out)["peak_ratio"] == pytest.approx(4.0, rel=1e-6)
+    assert peak_of(out)[worst] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_late_spike_is_the_peak(tmp_path):
+    tran = {c: (T, rising(LAW[c], 1e-6)) for c in CODES}
+    i = tran[63][1].copy()
+    i[np.argmin(np.abs(T - 50e-6))] = 2.0 * LAW[63]               # one sample at 50 us
+    tran[63] = (T, i)
+    got = peak_of(figures(write_run(tmp_path, tran=tran)))
+    assert got[63] == pytest.approx(2.0, rel=1e-9)
+
+
 # wrong .op states
 
 
@@ -146,6 +200,8 @@ def test_dead_core_never_settles(tmp_path):
     write_run(tmp_path, iop={c: 0.0 for c in CODES},
               tran={c: (T, np.zeros_like(T)) for c in CODES})
     assert_never_settles(tmp_path, "code-32")
+    assert "no peak ratio" in run_post(tmp_path).stderr
+    assert not any(n.startswith("peak_ratio") for n, _ in figures(tmp_path))
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
