@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables sizing netlists gds plot test pytest signoff crossings model sweeps noise \
-	mismatch tceff-scan docs clean
+	mismatch tceff-scan ramps docs clean
 
 all: tables sizing netlists gds
 
@@ -71,6 +71,18 @@ tceff-scan: model
 	  -j 2 --out build/crossings_model
 	$(PYTHON) design/tceff_scan.py --run build/model build/crossings_model \
 	  --replica 0.80 1.10 0.02 --body 0.72 1.0 0.04
+
+# outside CI: supply ramps of 1 us, 10 us and 1 ms at the three corners, codes 0, 32 and 63
+# The schematics run until the drawn start-up and trim cells match them again; `make ramps
+# RAMPS_VIEW=` runs the extracted cells. doc/startup.md lists a failed run as a miss.
+RAMPS_VIEW ?= --schematic
+RAMPS := signoff sim signoff/nutrex.toml ramps --corner tt,ss_cold,ff_hot --at tramp=1u,10u,1m \
+	$(RAMPS_VIEW) -j 2 --out build/ramps
+ramps:
+	@mkdir -p build
+	$(RAMPS) > build/ramps.log 2>&1; status=$$?; tail -n 12 build/ramps.log; \
+	  test $$status -eq 0 || echo "signoff sim exited with $$status"
+	$(PYTHON) doc/make_startup.py --run build/ramps --command "$(strip $(RAMPS))"
 
 # results tables and datasheet plots from the last `make signoff`
 docs:
