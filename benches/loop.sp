@@ -33,7 +33,9 @@ Xmirror vdd vg vcas sa sb a b outa outb nutrex_mirror
 Xtrim vdd 0 vg sa sb t0 t1 t2 t3 t4 t5 nutrex_trim
 Xbias vdd 0 vg vcas vbn nutrex_bias
 Xstart vdd 0 vg vbn vcas nutrex_startup
-Cw_vg vg 0 150f
+Xcvg vg vdd nutrex_cvg
+Cw_vg vg 0 30f
+Cw_vgd vg vdd 120f
 Cw_a a 0 20f
 Cw_b b 0 20f
 Cw_sa sa 0 30f
@@ -86,8 +88,8 @@ foreach c 0 32 63
 
   * gate-line capacitance at code 63
   * The probe is the only way from x to vg outside the loop's devices, so -i(Vpr)/v(vg) is the
-  * admittance of the vg side. At 10 kHz it is a capacitance, without the OTA output and its
-  * Miller capacitor.
+  * admittance of the vg side. At 10 kHz it is a capacitance, nutrex_cvg included and the OTA's
+  * output excluded.
   if $c = 63
     let cvg = -imag(i(Vpr)/v(vg))/(2*pi*frequency)*1e12
     meas ac cvg_c63_pf find cvg at=1e4

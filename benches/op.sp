@@ -34,7 +34,9 @@ Xmirror vdd vg vcas sa sb a_mirror b outa outb nutrex_mirror
 Xtrim vdd 0 vg sa sb t0 t1 t2 t3 t4 t5 nutrex_trim
 Xbias vdd 0 vg vcas vbn nutrex_bias
 Xstart vdd 0 vg vbn vcas nutrex_startup
-Cw_vg vg 0 150f
+Xcvg vg vdd nutrex_cvg
+Cw_vg vg 0 30f
+Cw_vgd vg vdd 120f
 Cw_a a 0 20f
 Cw_b b 0 20f
 Cw_sa sa 0 30f

@@ -16,8 +16,12 @@ Xtrim vdd vss vg sa sb trim0 trim1 trim2 trim3 trim4 trim5 nutrex_trim
 Xbias vdd vss vg vcas vbn nutrex_bias
 Xstart vdd vss vg vbn vcas nutrex_startup
 
+* gate-line capacitor
+Xcvg vg vdd nutrex_cvg
+
 * estimated wire loads
-Cw_vg vg vss 150f    $ 400 um of met1 over the trim arrays
+Cw_vg vg vss 30f     $ met1 stubs over substrate to the ota, trim switches and start-up
+Cw_vgd vg vdd 120f   $ 400 um of met2 over the pmos arrays' n-well
 Cw_a a vss 20f       $ 60 um
 Cw_b b vss 20f       $ 60 um
 Cw_sa sa vss 30f     $ trim array rail
