@@ -18,4 +18,8 @@ XMND vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.5
 * mpc is long and narrow so that its V_SG at 0.45 uA equals the mirror's V_SD plus the cascode's V_SG
 XMNC vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58              $ mirrors MND: 0.45 uA into MPC
 XMPC vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42         $ vcas diode, W/L = 1/24
+
+* vcas bypass to vdd, top plate on vcas
+* the cascodes' gates then follow the supply above the loop's crossover
+XCV vcas vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45    $ ~4 pF
 .ends nutrex_bias
