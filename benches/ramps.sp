@@ -1,5 +1,8 @@
 Nutrex start-up against supply ramps: vdd 0 -> {vdd} in {tramp} from 0 V, outa against the .op of the same code, codes 0, 32, 63
 .include ip/nutrex.spice
+
+* gear integration, as the startup bench
+.option method=gear
 .param tb0=0 tb1=0 tb2=0 tb3=0 tb4=0 tb5=0
 
 * The ramp time tramp has no default here: it comes from `signoff sim ... --at tramp=...`.

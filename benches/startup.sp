@@ -1,5 +1,9 @@
 Nutrex start-up: 10 us supply ramp from 0 V, outa against the .op of the same code, codes 0, 32, 63
 .include ip/nutrex.spice
+
+* Gear integration: trapezoidal integration rings from step to step on outa, 0.06 uA peak to
+* peak at ss_cold with the same mean, enough to cross the 1 % band after outa has settled.
+.option method=gear
 .param tb0=0 tb1=0 tb2=0 tb3=0 tb4=0 tb5=0
 
 * Each source holds a dc value for the .op and a ramp for the transient, which starts at 0 V.
