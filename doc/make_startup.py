@@ -199,7 +199,9 @@ def page(data: dict, command: str) -> str:
         "t_settle is the last time at which outa lies outside ±1 % of it, counted from the "
         "start of the ramp, and peak/final is the largest outa over that final value. Each "
         "transient stops 50 µs after the ramp's end. Its largest step is a thousandth of the "
-        "ramp, or 20 ns for ramps shorter than 20 µs, as in the startup bench.",
+        "ramp, or 20 ns for ramps shorter than 20 µs, as in the startup bench. Both benches "
+        "integrate with Gear's method, since trapezoidal integration rings on outa from step "
+        "to step.",
         "",
         f"The design targets are peak/final ≤ {fmt(PEAK_TARGET)} and t_settle ≤ "
         f"{fmt(SETTLE_TARGET_US)} µs. t_settle is held to its target from the ramp's start "

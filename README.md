@@ -28,8 +28,8 @@ reference for users of the macro.
  ZTC device on a:     └── replica junction on b (gate = source = sr)
  g = d = body, DNW on a          nutrex_bias: vg ─► vcas, vbn (OTA bias, cascodes)
  sources s and sr meet vss       nutrex_startup: senses a cascoded PMOS copy of the branch
- in the top cell only            current; pulls vg low and feeds vbn until that copy passes
-       │              │           half its working value
+ in the top cell only            current; pulls vg and vcas low and feeds vbn until that copy
+       │              │           passes about 0.4 of its working value
        └──(−) nutrex_ota (+)──┘ ──► vg  (gate line of every PMOS of the mirror and trim)
 ```
 
@@ -123,9 +123,12 @@ fingers in series carry 1.3 to 2.4 % of a step more than half a finger; the othe
 L = 0.5 µm and leak 0.0015 nA into vg at ff_hot with every bit off and 0.017 nA with every bit on
 (`signoff sim signoff/nutrex_trim.toml trim_array --corner ff_hot --schematic`), against a budget
 of 4 nA. The drawn cell still has them at L = 0.15 µm, and its extraction leaks 20.4 nA at both
-codes there (the same command without --schematic). The start-up bench also
-prints the sense threshold, the copy current at which st switches over its working value: 0.454 at
-tt, 0.398 at ss_cold and 0.478 at ff_hot (`signoff run signoff/nutrex_startup.toml`).
+codes there (the same command without --schematic). The start-up block bench also prints the
+sense threshold, the copy current at which st switches over its working value. The schematic's
+eleven sink fingers give 0.412 at tt, 0.360 at ss_cold and 0.433 at ff_hot (`signoff sim
+signoff/nutrex_startup.toml release --corner C --schematic`). The drawn cell still has the
+first-cut kick and ten sink fingers, and gave 0.454, 0.398 and 0.478 extracted (`signoff run
+signoff/nutrex_startup.toml`).
 
 ## Use
 

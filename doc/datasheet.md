@@ -46,8 +46,8 @@ I_D(V) + (1 − k)·I_J(V) = V/R.
 The device's current falls with temperature above its ZTC point while R rises, so the two
 balance. The outputs copy the branch current by W_out/W_ref(c), with W_out = 260 units and
 W_ref(c) = 98 + c units. The trim switches units on the reference side only, so the core's
-working point stays where it is and both outputs scale together. A start-up cell pulls vg low
-until a copy of the branch current passes half its working value.
+working point stays where it is and both outputs scale together. A start-up cell pulls vg and
+the cascode bias low until a copy of the branch current passes about 0.4 of its working value.
 
 ## Characteristics
 

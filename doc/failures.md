@@ -122,3 +122,13 @@ simulated with the kit's models, junction areas and estimated wire loads.
 - Cause: as note 1, the output's slope follows the process and res corners through the working point, and at ff with res high the junction's share is least (2.4 % at 27 C), so the replica overcancels.
 - Attempt 1: the built design (k = 0.306, heads at 29 % of R). Attempt 2: the body's share 0.95 times, the best point for the locked corners in note 1, gives 262.0 ppm/C at ff with res high and 205.2 at ff, 1.62 V and 105 C. Attempt 3: the scan of k from 0.80 to 1.10 times and of the body's share of R from 0.72 to 1.0 times. 0.72 is the share of segments of w = 0.35, l = 0.5 um, heads at 49 % of R. Its best worst case over the locked corners and the three crossings is 210 ppm/C (k 0.300, body 0.72 times), with ss_cold at 174. Only heads at about 65 % of R (body 0.5 times, segments near l = 0.15 um) bring every point under 200 (180 ppm/C at k 0.281), and then tt rises to 108 ppm/C.
 - Status: listed on signoff/pending (crossing-tceff). The design keeps its sizes, which hold the locked corners with the most margin.
+
+## 17. Start-up against the 20 pF gate line: outa at 4 to 7 times its final value (attempts 1 to 3)
+
+- Run: `signoff sim signoff/nutrex.toml startup --corner tt,ss_cold,ff_hot -j 2 --schematic` with the one-stage OTA, nutrex_cvg and the stage-3 start-up cell.
+- Seen: peak over final 4.30-7.19, 2.51-4.34 and 4.12-6.71, and t_settle 15.1-17.3, 14.2-16.6 and 17.4-20.1 us at tt, ss_cold and ff_hot over codes 0, 32 and 63. The cell armed only once vdd passed about 1.2 V, pulled vg to about 0.2 V, and vcas stayed near vdd until vbn rose.
+- Cause: with vcas high the cascodes stayed off, so the sense read no current and the pull went on. When vcas fell, every PMOS opened at V_SG near vdd, and the OTA then slewed the 30 pF of the gate line back at about 0.1 V/us.
+- Attempt 1: a second pull-down on vcas (0.42/1 um) with the kick, the vg pull-down at 0.42/8 um in place of 0.42/1 um, and a 7 x 7 um MIM plate from ns to vss to arm the cell earlier in the ramp. Peak 1.08-1.44, 1.03-1.28 and 1.00-1.42, t_settle 12.2-13.9, 13.4-14.2 and 11.2-16.4 us (trapezoidal integration). At ff_hot, code 63, the plate delayed the release, vg ended 44 mV below its final value and the loop took 5 us to bring it back. Without the plate: 12.4-13.5, 13.5-15.4 and 13.8-16.0 us.
+- Attempt 2: the vg pull-down at 0.42/4 um. With the plate, t_settle at ss_cold, code 63, read 17.8 us: trapezoidal integration rang on outa from step to step, 0.06 uA peak to peak with the same mean as Gear's method within 0.01 %, and crossed the 1 % band after outa had settled. The startup and ramps benches integrate with Gear's method since, which gives 13.2 us there. The built cell leaves the plate out, since it armed the cell only about 0.5 us earlier and delayed the release. Its sink has eleven fingers in place of ten, since ten drew 0.321 uA at tt against the 0.3 uA static budget (`signoff sim signoff/nutrex.toml op --corner C --schematic`: 0.292, 0.242 and 0.325 uA now). Peak 1.00-1.46, 1.00-1.37 and 1.00-1.17, t_settle 10.7-12.8, 12.0-13.0 and 11.2-14.1 us (`signoff sim signoff/nutrex.toml startup --corner C --schematic`). All 27 cases of `make ramps` meet peak over final 2 and t_settle 15 us (doc/startup.md).
+- Attempt 3: attempt 2 with the vg pull-down at 0.42/12 um. Peak at most 1.18, but t_settle 12.8-13.5, 14.2-15.1 and 12.8-16.1 us.
+- Status: attempt 2 is built. Its pull-down takes the mirror's V_SG 102 to 131 mV past the static release point at codes 0 and 63 (vdd less the release bench's vg_switch_v, against the largest V_SG of the transient about the release), not the 50 mV the plan asks. Attempt 3 still goes 80 to 100 mV past it, so the delay of the sense and the inverter, not the pull-down's size, sets most of it. The release point lies 95 to 104 mV of V_SG short of the working point (switch_lift_mv), so V_SG ends within 48 mV of its working value, which keeps the peak at 1.46 or below.
