@@ -1,4 +1,4 @@
-Nutrex OTA block bench: open-loop gain, GBW and the phase margin with the loop's beta = 4 (x1 nutrex_ota)
+Nutrex OTA block bench: open-loop gain, transconductance, GBW and the phase margin with the loop's beta = 4 (x1 nutrex_ota)
 .param vcm=0.75 vbelow=1.0 ibn=0.5u
 
 * supply, the OTA's own current in Vidd
@@ -22,11 +22,16 @@ Cfb fbf 0 1
 Vsh fbf fbn {vdd - vbelow - vcm}
 Cinn inn 0 1
 
-* gate-line load
-CL out vdd 12p
+* gate-line load, nutrex_cvg and the gates
+CL out vdd 25p
+
+* The 1 F capacitor shorts out to vdd at ac once altered, leaving the dc feedback as it is, so
+* the current in Vgm gives the transconductance.
+Cgm out gm 1f
+Vgm gm vdd 0
 x1 inp inn out vbn vddo 0 nutrex_ota
 .control
-save out inp inn vddo x1.tail i(Vidd)
+save out inp inn vddo x1.tail i(Vidd) i(Vgm)
 op
 let idd = i(Vidd)*1e6
 let vdst = v(vddo) - v(x1.tail)
@@ -52,5 +57,11 @@ meas ac fc_beta4_hz when tdb=0 fall=1
 meas ac ph_beta4_deg find tph at=fc_beta4_hz
 let pm = 180 + ph_beta4_deg
 echo "pm_beta4_deg = $&pm"
+
+* transconductance, output shorted to vdd
+alter Cgm c = 1
+ac lin 1 100 100
+let gm_us = 1e6*mag(i(Vgm)/(v(inp) - v(inn)))
+echo "gm_us = $&gm_us"
 .endc
 .end
