@@ -56,7 +56,9 @@ simulated with the kit's models, junction areas and estimated wire loads.
 - Attempt 2: about 10 pF of cap_mim_m3_1 from vg to vdd in a cell of its own (extracted core, bias and start-up as schematics). psrr -15.0, -17.0 and -12.5 dB, phase margin 48.8 degrees at ss_cold against 55. The OTA's output is a low impedance to ground at 1 MHz through its Miller capacitor, and ideal capacitors in a scratch deck need 1 nF for +21 dB at tt.
 - Attempt 3: a gate-line driver, a PMOS diode of 20/1 um to vdd fed by a 2/2 um NMOS that the OTA sets, with the OTA's inputs swapped. psrr +17.9, +8.9 and +20.4 dB, phase margin 74.7, 60.8 and 79.1 degrees, idd 27.0 uA against the 18 uA target, accuracy 1.03, 1.45 and 2.13 %, TCeff 102.2, 158.2 and 149.4 ppm/C. The diode shares the mirror's V_SG, so its gm/ID stays near 8 to 12, and 0.4 % would need 25 to 37 uA in it, beyond the 30 uA supply row. The start-up deck's trapezoidal integration left a slow 1.5 % drift at tt (26.2 us), which gear integration removes (16.5, 17.2 and 17.9 us).
 - Attempt 4: the output gates through a three-section RC ladder of about 155 kOhm and 5 pF to vdd outside the loop, on the schematic (the drawn mirror shares one gate poly a row). psrr +30.8, +14.9 and +33.4 dB, but start-up takes 47.0, 51.1 and 45.9 us against 20, from the ladder's 5 us pole, and at ss_cold vcas still carries 24 % of the ripple.
-- Status: not adopted. The row is a stretch row and gates nothing, and every attempt that raises it spends a locked row or its margin (phase margin, start-up, supply current). The design keeps the ground-referenced OTA and stays at -17.5, -17.1 and -15.7 dB. The best figure, +17.9, +8.9 and +20.4 dB, is attempt 3's.
+- Attempt 5: revision 3's one-stage loop, on the schematic. nutrex_ota is a folded cascode whose output is vg: a pfet_01v8_lvt pair of 32/2 um on six tail units (2.8 uA at tt), four NMOS sinks a side of 2/8 um on vbn, NMOS cascodes of 4/1 um, a cascoded lvt load of 16/4 um under 16/1 um, cascode biases made from vbn, no Miller capacitor. nutrex_cvg has five 50 um plates (25 pF) from vg to vdd, nutrex_bias a 45 um plate (about 4 pF) from vcas to vdd, and vg's wire load is 120 fF to vdd and 30 fF to vss. psrr is +34.5, +29.8 and +39.7 dB at tt, ss_cold and ff_hot. Over codes 0, 32 and 63 the loop bench gives a phase margin of 83.5-83.8, 80.2-80.4 and 86.6-87.1 degrees, f_u of 264-344, 366-503 and 106-135 kHz and T0 of 79.3-80.0, 77.5-78.0 and 74.8-75.1 dB. The supply current is 16.5 uA at tt. Accuracy is 1.64, 1.12 and 2.02 %, TCeff 98.2, 141.4 and 152.8 ppm/C, supply sensitivity 0.212, 0.414 and 0.149 %/V. Trim with 5 samples gives 0.58, 0.49 and 0.36 %, and output match 0.19 % sigma over 5 samples at tt. Start-up took 15.0-17.3, 14.1-16.6 and 17.4-20.1 us, run before the cascode bias branches were halved to bring the OTA from 6.0 to 5.6 uA. The OTA's own bench gives A0 70.0, 66.0 and 72.9 dB, under 70 dB at ss_cold. Runs: `signoff sim signoff/nutrex.toml BENCH --corner C --schematic` for loop, psrr, supply, accuracy, function, startup and ota, with `--samples 5` for trim and match.
+- Attempt 6: attempt 5 with the cascodes at L = 2 um (NMOS 8/2 um, lvt 32/2 um) and the lvt loads at 16/8 um, for the OTA's gain at ss_cold. The OTA's own bench gives A0 74.0, 70.5 and 76.2 dB and g_m 24.5, 26.9 and 22.6 uS. psrr is +35.2, +29.8 and +40.9 dB. The phase margin is 79.2-79.3, 76.1-76.4 and 83.8-84.2 degrees, f_u 264-344, 369-503 and 107-135 kHz, and T0 84.1-84.6, 82.3-83.0 and 79.0 dB. Start-up takes 14.9-17.1, 14.1-16.5 and 17.2-19.8 us, and the supply current is 16.5 uA at tt. Accuracy is 1.66, 1.17 and 2.04 %, TCeff 97.8, 144.1 and 152.3 ppm/C, supply sensitivity 0.192, 0.400 and 0.119 %/V, and trim with 5 samples 0.43, 0.46 and 0.40 %. V(b) - V(a) is -0.09, -0.10 and -0.10 mV, and vcas carries 0.27, 1.7 and 0.21 % of the ripple at 1 MHz. Same runs as attempt 5.
+- Status: attempt 6 is the schematic of the one-stage loop, and psrr rises at every corner (from -17.5, -17.1 and -15.7 dB). It is not yet adopted: start-up at ff_hot, code 63, takes 19.8 us against the 18 us adoption margin, the model bench has not been run on it, and ss_cold stays under the 30 dB stretch row (note 17). The drawn OTA and bias cells lag these schematics.
 
 ## 8. The dead core is not caught by the accuracy bench
 
@@ -122,3 +124,17 @@ simulated with the kit's models, junction areas and estimated wire loads.
 - Cause: as note 1, the output's slope follows the process and res corners through the working point, and at ff with res high the junction's share is least (2.4 % at 27 C), so the replica overcancels.
 - Attempt 1: the built design (k = 0.306, heads at 29 % of R). Attempt 2: the body's share 0.95 times, the best point for the locked corners in note 1, gives 262.0 ppm/C at ff with res high and 205.2 at ff, 1.62 V and 105 C. Attempt 3: the scan of k from 0.80 to 1.10 times and of the body's share of R from 0.72 to 1.0 times. 0.72 is the share of segments of w = 0.35, l = 0.5 um, heads at 49 % of R. Its best worst case over the locked corners and the three crossings is 210 ppm/C (k 0.300, body 0.72 times), with ss_cold at 174. Only heads at about 65 % of R (body 0.5 times, segments near l = 0.15 um) bring every point under 200 (180 ppm/C at k 0.281), and then tt rises to 108 ppm/C.
 - Status: listed on signoff/pending (crossing-tceff). The design keeps its sizes, which hold the locked corners with the most margin.
+
+## 17. PSRR at ss_cold: the loop carries the reference branches' own ripple onto the gate line
+
+- Run: `signoff sim signoff/nutrex.toml psrr --corner ss_cold --schematic`, attempt 6 of note 7, and scratch decks of the same netlist.
+- Seen: +29.8 dB at ss_cold, against the 30 dB stretch row and the 35 dB target. At 1 MHz vg carries 0.32 % of the ripple as V_SG and vcas 1.7 %.
+- Cause: the drains on sa and sb (mirror fingers, trim units, overlaps) load them to vdd, so a common ripple current enters a and b, 186 nA/V at tt, about 3.8 % of the branch. a and b have unequal impedances, so it shows as V(b) - V(a), and the OTA moves vg to hold the reference current, which spoils the outputs. With the OTA cut off from vg at 1 MHz the gate line carries 0.098 % at tt instead of 0.23 %. The 30 fF of wire to vss costs 4 dB at tt. At ss_cold vcas sits at 0.13 V, so MNC works at the edge of saturation (V_DS 0.128 V against V_DSsat 0.104 V, 2.2 MOhm) against MPC's 650 kOhm, and vcas carries 1.7 % with 4 pF to vdd (3.7 % with 1.8 pF, 0.27 % at tt). With vg and vcas both held to vdd by ideal capacitors the row reads +46 dB at ss_cold.
+- Status: the vcas line of 0.3 % is unmet at ss_cold. The crossover at ss_cold can't be lowered while f_u at ff_hot, code 63, stays above 100 kHz, since the loop's beta falls about six times from ss_cold to ff_hot.
+
+## 18. One stage too slow and too low in gain at ff_hot with the first folded-cascode sizes
+
+- Run: `signoff sim signoff/nutrex.toml loop --corner ff_hot --schematic` with the pair at 8/8 um, four tail units and sinks of 1/4 um.
+- Seen: f_u 41-48 kHz and T0 61.5-65.3 dB at ff_hot over codes 0, 32 and 63.
+- Cause: at ff_hot the pair's W/L of 1 is in strong inversion (g_m/I_D 7, V_DSsat 0.24 V). The sinks worked at V_DS 0.195 V against a V_DSsat of 0.155 V, at 257 nS each, which held the output resistance near 160 MOhm.
+- Fix: the pair at 32/2 um (the same 64 um2, g_m/I_D 14.2 at ff_hot), six tail units, sinks of 2/8 um with vbnc from a 0.42/16 um diode, which leaves them 0.18-0.28 V. f_u is 107 kHz and T0 79 dB at ff_hot, code 63 (note 7, attempt 6). The cascode bias branches run at half a unit, which takes the OTA from 6.0 to 5.6 uA at tt.
