@@ -5,36 +5,36 @@ The ramps bench (benches/ramps.sp) ramps the supply linearly from 0 V to the cor
 
 The design targets are peak/final ≤ 2 and t_settle ≤ 15 µs. t_settle is held to its target from the ramp's start for ramps shorter than the target, as the startup bench counts it, and from the ramp's end for longer ramps. Neither target is a locked row.
 
-From `make ramps` (`signoff sim signoff/nutrex.toml ramps --corner tt,ss_cold,ff_hot --at tramp=1u,10u,1m --schematic -j 2 --out build/ramps`), finished 2026-12-25 09:36 UTC, with nutrex_ztc, nutrex_rref, nutrex_ota, nutrex_mirror, nutrex_trim, nutrex_bias, nutrex_startup and nutrex_cvg as schematics.
+From `make ramps` (`signoff sim signoff/nutrex.toml ramps --corner tt,ss_cold,ff_hot --at tramp=1u,10u,1m --schematic -j 2 --out build/ramps`), finished 2026-12-25 09:43 UTC, with nutrex_ztc, nutrex_rref, nutrex_ota, nutrex_mirror, nutrex_trim, nutrex_bias, nutrex_startup and nutrex_cvg as schematics.
 
 | corner | ramp | code | t_settle (µs) | after the ramp's end (µs) | peak/final | final (µA) | targets |
 |---|---|---|---|---|---|---|---|
-| tt | 1 µs | 0 | 4.618 | 3.618 | 1.043 | 12.88 | met |
-| tt | 1 µs | 32 | 5.717 | 4.717 | 1.337 | 9.717 | met |
-| tt | 1 µs | 63 | 6.414 | 5.414 | 1.56 | 7.86 | met |
-| tt | 10 µs | 0 | 10.72 | 0.7186 | 1 | 12.88 | met |
-| tt | 10 µs | 32 | 12.06 | 2.06 | 1.236 | 9.717 | met |
-| tt | 10 µs | 63 | 12.81 | 2.809 | 1.461 | 7.86 | met |
-| tt | 1 ms | 0 | 810.2 | 0 | 1 | 12.88 | met |
-| tt | 1 ms | 32 | 724.7 | 0 | 1 | 9.717 | met |
-| tt | 1 ms | 63 | 764.7 | 0 | 1.03 | 7.86 | met |
-| ss_cold | 1 µs | 0 | 4.907 | 3.907 | 1 | 11.95 | met |
-| ss_cold | 1 µs | 32 | 5.542 | 4.542 | 1.211 | 9.056 | met |
-| ss_cold | 1 µs | 63 | 5.894 | 4.894 | 1.375 | 7.353 | met |
-| ss_cold | 10 µs | 0 | 12.03 | 2.028 | 1 | 11.95 | met |
-| ss_cold | 10 µs | 32 | 12.62 | 2.615 | 1.205 | 9.056 | met |
-| ss_cold | 10 µs | 63 | 12.97 | 2.972 | 1.371 | 7.353 | met |
-| ss_cold | 1 ms | 0 | 945.3 | 0 | 1 | 11.95 | met |
-| ss_cold | 1 ms | 32 | 843.2 | 0 | 1.001 | 9.056 | met |
-| ss_cold | 1 ms | 63 | 908.2 | 0 | 1.046 | 7.353 | met |
-| ff_hot | 1 µs | 0 | 5.023 | 4.023 | 1 | 14.35 | met |
-| ff_hot | 1 µs | 32 | 8.108 | 7.108 | 1.254 | 10.82 | met |
-| ff_hot | 1 µs | 63 | 9.597 | 8.597 | 1.509 | 8.747 | met |
-| ff_hot | 10 µs | 0 | 13.82 | 3.82 | 1 | 14.35 | met |
-| ff_hot | 10 µs | 32 | 11.23 | 1.232 | 1 | 10.82 | met |
-| ff_hot | 10 µs | 63 | 14.07 | 4.066 | 1.172 | 8.747 | met |
-| ff_hot | 1 ms | 0 | 701.5 | 0 | 1 | 14.35 | met |
-| ff_hot | 1 ms | 32 | 640.2 | 0 | 1 | 10.82 | met |
-| ff_hot | 1 ms | 63 | 592.7 | 0 | 1.01 | 8.747 | met |
+| tt | 1 µs | 0 | 5.074 | 4.074 | 1.07 | 12.88 | met |
+| tt | 1 µs | 32 | 5.824 | 4.824 | 1.343 | 9.719 | met |
+| tt | 1 µs | 63 | 6.468 | 5.468 | 1.614 | 7.862 | met |
+| tt | 10 µs | 0 | 11.72 | 1.718 | 1.046 | 12.88 | met |
+| tt | 10 µs | 32 | 12.24 | 2.237 | 1.242 | 9.719 | met |
+| tt | 10 µs | 63 | 12.9 | 2.904 | 1.495 | 7.862 | met |
+| tt | 1 ms | 0 | 810.4 | 0 | 1 | 12.88 | met |
+| tt | 1 ms | 32 | 724.9 | 0 | 1 | 9.719 | met |
+| tt | 1 ms | 63 | 765.1 | 0 | 1.03 | 7.862 | met |
+| ss_cold | 1 µs | 0 | 5.626 | 4.626 | 1.054 | 11.95 | met |
+| ss_cold | 1 µs | 32 | 5.695 | 4.695 | 1.216 | 9.058 | met |
+| ss_cold | 1 µs | 63 | 5.998 | 4.998 | 1.439 | 7.355 | met |
+| ss_cold | 10 µs | 0 | 12.72 | 2.718 | 1.051 | 11.95 | met |
+| ss_cold | 10 µs | 32 | 12.77 | 2.765 | 1.205 | 9.058 | met |
+| ss_cold | 10 µs | 63 | 13.07 | 3.073 | 1.432 | 7.355 | met |
+| ss_cold | 1 ms | 0 | 945.2 | 0 | 1 | 11.95 | met |
+| ss_cold | 1 ms | 32 | 842.9 | 0 | 1.001 | 9.058 | met |
+| ss_cold | 1 ms | 63 | 908.4 | 0 | 1.046 | 7.355 | met |
+| ff_hot | 1 µs | 0 | 4.293 | 3.293 | 1.003 | 14.37 | met |
+| ff_hot | 1 µs | 32 | 8.051 | 7.051 | 1.237 | 10.84 | met |
+| ff_hot | 1 µs | 63 | 9.477 | 8.477 | 1.504 | 8.761 | met |
+| ff_hot | 10 µs | 0 | 13.55 | 3.552 | 1 | 14.37 | met |
+| ff_hot | 10 µs | 32 | 10.83 | 0.8261 | 1 | 10.84 | met |
+| ff_hot | 10 µs | 63 | 13.94 | 3.938 | 1.15 | 8.761 | met |
+| ff_hot | 1 ms | 0 | 703.8 | 0 | 1 | 14.37 | met |
+| ff_hot | 1 ms | 32 | 642.5 | 0 | 1 | 10.84 | met |
+| ff_hot | 1 ms | 63 | 593.1 | 0 | 1.009 | 8.761 | met |
 
 All 27 cases meet both targets.
