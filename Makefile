@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := ztc rref ota mirror trim bias startup
 
 .PHONY: all tables sizing netlists gds plot test pytest signoff crossings model sweeps noise \
 	mismatch tceff-scan docs clean
@@ -16,8 +17,11 @@ netlists:
 	$(PYTHON) design/gen_arrays.py --check
 	for c in $(CONFIGS); do signoff validate $$c || exit 1; done
 
-gds:
-	$(PYTHON) layout/core.py --out build/gds
+gds: $(LAYOUTS:%=build/gds/nutrex_%.gds)
+
+# one script a cell
+build/gds/nutrex_%.gds: layout/%.py layout/devices.py layout/output.py
+	$(PYTHON) $< --out build/gds
 
 # doc/img/core.png is generated here by layout/plot.py
 plot: gds

@@ -31,6 +31,16 @@ CUT_ABOVE = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3"}
 STRIP = 0.29
 HEAD = 0.485
 
+# long finger 0.42/10 of the mirror, trim, bias and start-up, drawn upright
+FINGER_WIDTH = 0.42
+FINGER_LENGTH = 10.0
+FINGER_PITCH = 0.69
+FINGER_END = 0.29
+
+# met1 drain tracks above a row of long fingers
+TRACK_WIDTH = 0.32
+TRACK_PITCH = 0.52
+
 KINDS = {
     "nfet_01v8": {"implant": "nsdm", "well": None, "threshold": None},
     "pfet_01v8": {"implant": "psdm", "well": "nwell", "threshold": None},
@@ -315,3 +325,32 @@ def short_mos(cell, kind, x, y, width, head="top"):
     parts = KINDS[kind]
     box(cell, parts["implant"], x - 0.125, y - 0.125, x + span + 0.125, y + width + 0.125)
     return strips, [gate]
+
+
+def outward(edge, side, near, far):
+    """An interval from near to far beyond an edge, on the left (side -1) or right (+1)."""
+    return tuple(sorted((edge + side * near, edge + side * far)))
+
+
+def drop(cell, x, start, centre):
+    """Li from a contact to a track, and the mcon onto it."""
+    end = centre + 0.085 if centre > start else centre - 0.085
+    box(cell, "li", x + 0.125, start, x + 0.295, end)
+    box(cell, "mcon", x + 0.125, centre - 0.085, x + 0.295, centre + 0.085)
+
+
+def li_run(cell, contact, y):
+    """Li over a licon row, run up or down to y."""
+    x0, y0, x1, y1 = contact
+    return box(cell, "li", x0, min(y0 - 0.08, y), x1, max(y1 + 0.08, y))
+
+
+def li_join(cell, first, second):
+    """Li over two licon rows at one height and the gap between them."""
+    return box(cell, "li", min(first[0], second[0]), first[1] - 0.08,
+               max(first[2], second[2]), first[3] + 0.08)
+
+
+def contact_centre(contact):
+    x0, y0, x1, y1 = contact
+    return (x0 + x1) / 2, (y0 + y1) / 2

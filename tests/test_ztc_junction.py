@@ -162,7 +162,7 @@ def test_no_devices_fails():
 # the drawn cell
 
 def extract():
-    subprocess.run([sys.executable, "layout/core.py", "--out", "build/gds", "nutrex_ztc"],
+    subprocess.run([sys.executable, "layout/ztc.py", "--out", "build/gds"],
                    cwd=ROOT, check=True)
     subprocess.run(["signoff", "extract", "signoff/nutrex_ztc.toml", "nutrex_ztc"],
                    cwd=ROOT, check=True)

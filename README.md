@@ -146,7 +146,8 @@ patch, numpy, pytest, gdstk, matplotlib) and calls `make` and `make test`.
 - ip/: the top wiring nutrex.spice and one leaf cell a file. The files are hand-written, except
   nutrex_mirror.spice, nutrex_trim.spice and nutrex_rref.spice, which design/gen_arrays.py types
   out.
-- layout/: core.py (gdstk, one function a drawn cell), devices.py (drawing primitives), plot.py.
+- layout/: one gdstk script a drawn cell (ztc.py, rref.py, ota.py, mirror.py, trim.py, bias.py,
+  startup.py), devices.py (drawing primitives), output.py (their command line), plot.py.
 - benches/: plain decks (*.sp), command benches (accuracy.py, trim.py, model.py) and post
   scripts.
 - design/: gmid.py (gm/ID tables), ztc_sizing.py (FBB-ZTC sizing), gen_arrays.py,

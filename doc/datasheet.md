@@ -165,9 +165,9 @@ sigma.
 
 ## Layout
 
-The core is drawn with gdstk (layout/core.py). Each cell is clean in Magic's and KLayout's DRC
-and matched by netgen's LVS. The heading of the results table names the cells that its run
-extracted with capacitance.
+The core is drawn with gdstk, one script a cell under layout/. Each cell is clean in Magic's and
+KLayout's DRC and matched by netgen's LVS. The heading of the results table names the cells that
+its run extracted with capacitance.
 
 | cell | width × height (µm) |
 |---|---|
