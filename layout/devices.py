@@ -301,11 +301,10 @@ def via2_pad(cell, x, y):
     return box(cell, "met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
 
-def short_mos(cell, kind, x, y, width, head="top"):
-    """One 0.15 um finger with both strips contacted and a widened gate head that leaves the
-    diffusion before it widens; the caller draws npc 0.16 to 0.53 beyond the head's edge.
-    Returns the met1 boxes of the two strips and of the head, as mos() does."""
-    length = 0.15
+def short_mos(cell, kind, x, y, width, head="top", length=0.15):
+    """One short finger with both strips contacted and a gate head at least 0.33 wide that
+    leaves the diffusion before it widens; the caller draws npc 0.16 to 0.53 beyond the head's
+    edge. Returns the met1 boxes of the two strips and of the head, as mos() does."""
     span = mos_span(1, length)
     box(cell, "diffusion", x, y, x + span, y + width)
     strips = [diffusion_contact(cell, left, y, left + STRIP, y + width)
@@ -317,7 +316,8 @@ def short_mos(cell, kind, x, y, width, head="top"):
     centre = x + STRIP + length / 2
     far = y - 0.13 if head == "top" else y + width + 0.13
     box(cell, "poly", centre - length / 2, far, centre + length / 2, edge + direction * 0.1)
-    box(cell, "poly", centre - 0.165, *across(0.1, 0.51)[:1], centre + 0.165, across(0.1, 0.51)[1])
+    half = max(0.165, length / 2)
+    box(cell, "poly", centre - half, across(0.1, 0.51)[0], centre + half, across(0.1, 0.51)[1])
     box(cell, "licon", centre - 0.085, across(0.26, 0.43)[0], centre + 0.085, across(0.26, 0.43)[1])
     box(cell, "li", centre - 0.165, across(0.18, 0.51)[0], centre + 0.165, across(0.18, 0.51)[1])
     box(cell, "mcon", centre - 0.085, across(0.26, 0.43)[0], centre + 0.085, across(0.26, 0.43)[1])

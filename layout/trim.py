@@ -10,9 +10,9 @@ import output
 from devices import FINGER_END, FINGER_LENGTH, FINGER_PITCH, FINGER_WIDTH, TRACK_PITCH, TRACK_WIDTH
 
 
-# trim logic widths, as in the schematic
+# trim logic sizes, as in the schematic
 INVERTER_WN, INVERTER_WP = 0.42, 1.0
-SWITCH_W = 0.42
+SWITCH_W, SWITCH_L = 0.42, 0.5
 
 # trim rows, A on sa and B on sb, each bit on its own poly
 # Each row holds half of every bit, and the upper row mirrors the lower one about the tracks with
@@ -28,8 +28,10 @@ TRACKS = 10.4
 SPAN = 22.2
 
 # logic: one column a device, nmos gates up and pmos gates down across a channel
+# The columns' diffusions stand 0.27 apart, the least the rules allow, so that the longer
+# switches keep the bit pitch under the arrays.
 BIT_PITCH = 4.8
-COLUMN = 1.2
+COLUMNS = (0.0, 1.0, 2.0, 3.35)
 CHANNEL = 2.5
 LEVEL = 0.7
 
@@ -111,16 +113,17 @@ def bit_logic(cell, x, y):
     """Pin inverter, second inverter, transmission gate and pull-up of one bit, nmos from y with
     gates up, pmos above the channel with gates down. Returns the trim pad, the x of the g line
     and the x of the two vg stubs."""
-    column = [x + index * COLUMN for index in range(4)]
+    column = [x + offset for offset in COLUMNS]
     top = y + INVERTER_WN
     base = top + CHANNEL
-    n = [devices.short_mos(cell, "nfet_01v8", column[index], y, INVERTER_WN, head="top")
+    lengths = (0.15, 0.15, SWITCH_L, SWITCH_L)
+    n = [devices.short_mos(cell, "nfet_01v8", column[index], y, INVERTER_WN, "top", lengths[index])
          for index in range(3)]
-    p = [devices.short_mos(cell, "pfet_01v8", column[index], base, w, head="bottom")
+    p = [devices.short_mos(cell, "pfet_01v8", column[index], base, w, "bottom", lengths[index])
          for index, w in enumerate((INVERTER_WP, INVERTER_WP, SWITCH_W, SWITCH_W))]
     # the inverters' and the switch's gates joined in poly across the channel
-    for c in column[:3]:
-        centre = c + 0.365
+    for c, length in zip(column[:3], lengths):
+        centre = c + devices.STRIP + length / 2
         devices.box(cell, "poly", centre - 0.135, top + 0.4, centre + 0.135, base - 0.4)
 
     def strip(device, side):
@@ -212,7 +215,7 @@ def draw():
         outputs[bit] = g
         stubs.append(vg)
     logic_left = left + 0.5
-    logic_right = left + 0.5 + (len(bits) - 1) * BIT_PITCH + 3 * COLUMN + 0.73
+    logic_right = logic_left + (len(bits) - 1) * BIT_PITCH + COLUMNS[-1] + devices.mos_span(1, SWITCH_L)
 
     # gate lines, met2 up from each bit's logic to its level, met3 across, met2 through both rows
     levels = {bit: lower + 0.4 + int(bit) * LEVEL for bit in bits}
