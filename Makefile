@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LAYOUTS := ztc rref ota mirror trim bias startup
+LAYOUTS := ztc rref ota mirror trim bias startup cvg
 
 .PHONY: all tables sizing netlists gds plot test pytest signoff crossings model sweeps noise \
 	mismatch tceff-scan docs clean

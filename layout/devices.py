@@ -214,13 +214,19 @@ def res_high_po(cell, x, y, width, length):
     return heads
 
 
-def cap_mim_m3_1(cell, x, y, width, length, contact=3.0):
+def cap_mim_m3_1(cell, x, y, width, length, contact=3.0, edge="left", cover=True):
     """MIM capacitor: met3 bottom plate 0.2 beyond capm, met4 top plate on a via3 band
-    of the given width along the left edge; returns the met3 and met4 boxes."""
+    of the given width along the left or right edge; returns the met3 and met4 boxes.
+    With cover False the met4 covers the via3 band alone: Magic books met4 over met3 as
+    wiring capacitance even where capm lies between them."""
     box(cell, "capm", x, y, x + width, y + length)
     bottom = box(cell, "met3", x - 0.2, y - 0.2, x + width + 0.2, y + length + 0.2)
-    cuts(cell, "via3", x + 0.3, y + 0.3, x + contact, y + length - 0.3, 0.2, 0.4)
-    top = box(cell, "met4", x + 0.2, y + 0.2, x + width - 0.2, y + length - 0.2)
+    band = (x + 0.3, x + contact) if edge == "left" else (x + width - contact, x + width - 0.3)
+    cuts(cell, "via3", band[0], y + 0.3, band[1], y + length - 0.3, 0.2, 0.4)
+    if cover:
+        top = box(cell, "met4", x + 0.2, y + 0.2, x + width - 0.2, y + length - 0.2)
+    else:
+        top = box(cell, "met4", band[0] - 0.1, y + 0.2, band[1] + 0.1, y + length - 0.2)
     return bottom, top
 
 
