@@ -10,7 +10,7 @@ import klayout.lay as lay
 
 # columns of cells, each cell under its two title lines
 COLUMNS = (("nutrex_ztc", "nutrex_trim"), ("nutrex_rref",), ("nutrex_ota",), ("nutrex_mirror",),
-           ("nutrex_bias", "nutrex_startup"))
+           ("nutrex_bias", "nutrex_startup"), ("nutrex_cvg",))
 
 # layer, name, colour, dither pattern (0 solid, 1 hollow, others hatched), drawn bottom first
 LAYERS = (

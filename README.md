@@ -96,7 +96,7 @@ at 105 °C at tt; the replica cancels most of it in the output.
 
 ### Drawn core
 
-![the seven drawn cells](doc/img/core.png)
+![the drawn cells](doc/img/core.png)
 
 Each drawn cell has its own configuration of kind analog with one row on the block alone, run by
 `signoff run signoff/CELL.toml` (extracted, with capacitance).
@@ -107,9 +107,10 @@ Each drawn cell has its own configuration of kind analog with one row on the blo
 | nutrex_rref | 24.6 × 74.9 | R at −40, 27 and 105 °C against the schematic (%) | ≤ 0.3 | 6.1e-10 | 3.3e-10 | 2.1e-10 |
 | nutrex_ota | 128.4 × 84.9 | open-loop gain (dB) | ≥ 70 | 78.99 | 79.05 | 78.48 |
 | nutrex_mirror | 71.2 × 64.0 | output over reference current against 130/49 (%) | ≤ 1 | 0.323 | 0.793 | 0.211 |
-| nutrex_trim | 30.5 × 29.7 | each bit alone into sa and sb against 2^k units of one typed finger, worst of bits and sides (% of a trim step) | ≤ 10 | 2.18 | 1.34 | 2.36 |
+| nutrex_trim | 30.5 × 29.7 | each bit alone into sa and sb against 2^k units of one typed finger, worst of bits and sides (% of a trim step) | ≤ 10 | 2.18 | 1.34 | 2.35 |
 | nutrex_bias | 6.5 × 17.7 | vbn and vcas against the schematic's devices at the working gate line (%) | ≤ 2 | 1.7e-11 | 2.0e-5 | 1.3e-5 |
 | nutrex_startup | 10.5 × 35.8 | current drawn from vg and vbn once released (nA) | ≤ 1 | 0.0019 | 0.0013 | 0.0127 |
+| nutrex_cvg | 103.2 × 103.2 | C(vg→vdd) against the schematic's four plates (%) | ≤ 2 | 0.257 | 0.229 | 0.289 |
 
 The extracted junction areas of nutrex_ztc equal the schematic's on every device, and the
 extracted k is 0.3059 (tests/test_ztc_junction.py). The drawn deep n-wells extract no ps2dn
@@ -118,10 +119,17 @@ diode, so the schematic has none either; its reverse leakage at 105 °C is below
 nutrex_trim, nutrex_bias and nutrex_startup draw every finger on its own diffusion, so their
 extracted junction areas equal the schematic's. In nutrex_trim the worst bit is bit 0, whose two
 fingers in series carry 1.3 to 2.4 % of a step more than half a finger; the other bits stay within
-0.4 % of a step, and sa and sb agree within 1e-7 %. With every bit off, the switches leak 0.04 nA
-into vg at tt and 20 nA at ff_hot (`signoff run signoff/nutrex_trim.toml`). The start-up bench also
-prints the sense threshold, the copy current at which st switches over its working value: 0.454 at
-tt, 0.398 at ss_cold and 0.478 at ff_hot (`signoff run signoff/nutrex_startup.toml`).
+0.2 % of a step, and sa and sb agree within 1e-7 %. With every bit off, the switches (L = 0.5 µm)
+leak 0.003 nA into vg at tt and 0.002 nA at ff_hot (`signoff run signoff/nutrex_trim.toml`). The
+start-up bench also prints the sense threshold, the copy current at which st switches over its
+working value: 0.454 at tt, 0.398 at ss_cold and 0.478 at ff_hot
+(`signoff run signoff/nutrex_startup.toml`).
+
+nutrex_cvg gives 20.17 pF from vg to vdd at tt, 0.26 % above its four plates, and 3.3 fF from vg
+to vss at every corner (`signoff run signoff/nutrex_cvg.toml`, extracted). Its bottom plate, one
+met3 sheet on vdd, runs 1 µm beyond every plate, so that no vg metal lies over bare substrate.
+Its vg metal covers the via3 bands alone, since Magic counts met4 over met3 as wiring
+capacitance even where the plate lies between them. The top wiring does not use the cell yet.
 
 ## Use
 
@@ -147,7 +155,7 @@ patch, numpy, pytest, gdstk, matplotlib) and calls `make` and `make test`.
   nutrex_mirror.spice, nutrex_trim.spice and nutrex_rref.spice, which design/gen_arrays.py types
   out.
 - layout/: one gdstk script a drawn cell (ztc.py, rref.py, ota.py, mirror.py, trim.py, bias.py,
-  startup.py), devices.py (drawing primitives), output.py (their command line), plot.py.
+  startup.py, cvg.py), devices.py (drawing primitives), output.py (their command line), plot.py.
 - benches/: plain decks (*.sp), command benches (accuracy.py, trim.py, model.py) and post
   scripts.
 - design/: gmid.py (gm/ID tables), ztc_sizing.py (FBB-ZTC sizing), gen_arrays.py,
