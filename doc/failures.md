@@ -84,7 +84,7 @@ simulated with the kit's models, junction areas and estimated wire loads.
 - Run: `signoff run signoff/nutrex_ota.toml --only drc,lvs` after the capacitor went from 70 to 55 um.
 - Seen: LVS failed, and the extracted netlist held the top plate on a net of its own, so ngspice found a singular matrix in every operating point.
 - Cause: the top plate was drawn from a fixed left edge, and the nulling resistor's strap to it lies at the right end. A smaller plate no longer covered the strap.
-- Fix: layout/core.py places the plate so that its right edge lies 3 um past the resistor's head, whatever its size.
+- Fix: the plate was placed so that its right edge lay 3 um past the resistor's head, whatever its size.
 
 ## 12. The mirror's LVS does not see one output finger on the other output
 
@@ -122,3 +122,10 @@ simulated with the kit's models, junction areas and estimated wire loads.
 - Cause: as note 1, the output's slope follows the process and res corners through the working point, and at ff with res high the junction's share is least (2.4 % at 27 C), so the replica overcancels.
 - Attempt 1: the built design (k = 0.306, heads at 29 % of R). Attempt 2: the body's share 0.95 times, the best point for the locked corners in note 1, gives 262.0 ppm/C at ff with res high and 205.2 at ff, 1.62 V and 105 C. Attempt 3: the scan of k from 0.80 to 1.10 times and of the body's share of R from 0.72 to 1.0 times. 0.72 is the share of segments of w = 0.35, l = 0.5 um, heads at 49 % of R. Its best worst case over the locked corners and the three crossings is 210 ppm/C (k 0.300, body 0.72 times), with ss_cold at 174. Only heads at about 65 % of R (body 0.5 times, segments near l = 0.15 um) bring every point under 200 (180 ppm/C at k 0.281), and then tt rises to 108 ppm/C.
 - Status: listed on signoff/pending (crossing-tceff). The design keeps its sizes, which hold the locked corners with the most margin.
+
+## 17. Gate-line capacitor: met4 over the plates added wiring capacitance
+
+- Run: `signoff run signoff/nutrex_cvg.toml`, first drawing, with one met4 sheet on vg over all four plates.
+- Seen: the extracted cell had 874 fF of vg to vdd wiring capacitance beside the plates, 4.4 % over the four kit devices against the 2 % row, and 13.0 fF from vg to vss.
+- Cause: Magic's sky130 tech file puts the MIM layer's plane above met4, so the capm layer does not shield met4 from the met3 bottom plate. It books about 0.084 fF/um² of met4 over met3 across the whole plate.
+- Fix: met4 runs only over the via3 bands of the plates. The wiring adds 52 fF (0.26 %), and C(vg to vss) is 3.3 fF.
