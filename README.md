@@ -120,8 +120,9 @@ diode, so the schematic has none either; its reverse leakage at 105 °C is below
 nutrex_trim, nutrex_bias and nutrex_startup draw every finger on its own diffusion, so their
 extracted junction areas equal the schematic's. In nutrex_trim the worst bit is bit 0, whose two
 fingers in series carry 1.3 to 2.4 % of a step more than half a finger; the other bits stay within
-0.2 % of a step, and sa and sb agree within 1e-7 %. With every bit off, the switches (L = 0.5 µm)
-leak 0.003 nA into vg at tt and 0.002 nA at ff_hot (`signoff run signoff/nutrex_trim.toml`). The
+0.2 % of a step, and sa and sb agree within 1e-7 %. The switches and pull-ups (L = 0.5 µm) leak
+0.0015 nA into vg at ff_hot with every bit off and 0.017 nA with every bit on, against a budget of
+4 nA (`signoff run signoff/nutrex_trim.toml`, extracted). The
 start-up bench also prints the sense threshold, the copy current at which st switches over its
 working value: 0.454 at tt, 0.398 at ss_cold and 0.478 at ff_hot
 (`signoff run signoff/nutrex_startup.toml`).
