@@ -28,10 +28,10 @@ LIMITS = {
 # further figures by bench
 EXTRA = {
     "function": ["iout_ua", "iout_c0_ua", "iout_c63_ua"],
-    "loop": ["pm_c0_deg", "pm_c32_deg", "pm_c63_deg", "ugf_c32_hz", "cvg_c63_pf",
-             "vds_ota_tail"],
-    "startup": ["t_settle_c0_us", "t_settle_c32_us", "t_settle_c63_us", "iop_c0_ua",
-                "iop_c32_ua", "iop_c63_ua"],
+    "loop": ["pm_c0_deg", "pm_c32_deg", "pm_c63_deg", "ugf_c0_hz", "ugf_c32_hz", "ugf_c63_hz",
+             "t0_c0_db", "t0_c32_db", "t0_c63_db", "cvg_c63_pf", "vds_ota_tail"],
+    "startup": ["t_settle_c0_us", "t_settle_c32_us", "t_settle_c63_us", "peak_ratio_c0",
+                "peak_ratio_c32", "peak_ratio_c63", "iop_c0_ua", "iop_c32_ua", "iop_c63_ua"],
     "supply": ["idd_ua", "outa_avg_ua"],
     "psrr": ["psrr_1mhz_db", "psrr_dc_db"],
     "accuracy": ["reading_ua", "trim_code", "iout_err_signed_pct", "iout_err_pct",
@@ -53,8 +53,8 @@ MODEL = [
     ("model_err_pct", "worst model against transistors, −40 to 105 °C", "%"),
     ("noise_na_rms", "outa noise, 10 Hz to 1 MHz (.noise estimate)", "nA rms"),
 ]
-SOURCE = ("nutrex_ztc, nutrex_rref, nutrex_ota, nutrex_mirror, nutrex_trim, nutrex_bias and "
-          "nutrex_startup extracted from their layouts with capacitance")
+SOURCE = ("nutrex_ztc, nutrex_rref, nutrex_ota, nutrex_mirror, nutrex_trim, nutrex_bias, "
+          "nutrex_startup and nutrex_cvg extracted from their layouts with capacitance")
 FIG = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 BEGIN, END = "<!-- results table: begin -->", "<!-- results table: end -->"
 MODEL_BEGIN, MODEL_END = "<!-- model table: begin -->", "<!-- model table: end -->"
