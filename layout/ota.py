@@ -1,4 +1,4 @@
-"""nutrex_ota: two-stage Miller OTA, common-centroid input pair."""
+"""nutrex_ota: one-stage folded cascode, every device one finger on its own diffusion."""
 from __future__ import annotations
 
 import sys
@@ -9,33 +9,98 @@ import devices
 import output
 
 
+# schematic devices: kind, W, L, drain, gate, source (um)
+DEVICES = {
+    "XMB0": ("nfet_01v8", 1, 4, "vbp", "vbn", "vss"),
+    "XMB1": ("pfet_01v8_lvt", 16, 4, "vbp", "vbp", "vdd"),
+    "XMT1": ("pfet_01v8_lvt", 16, 4, "tail", "vbp", "vdd"),
+    "XMT2": ("pfet_01v8_lvt", 16, 4, "tail", "vbp", "vdd"),
+    "XMT3": ("pfet_01v8_lvt", 16, 4, "tail", "vbp", "vdd"),
+    "XMT4": ("pfet_01v8_lvt", 16, 4, "tail", "vbp", "vdd"),
+    "XMT5": ("pfet_01v8_lvt", 16, 4, "tail", "vbp", "vdd"),
+    "XMT6": ("pfet_01v8_lvt", 16, 4, "tail", "vbp", "vdd"),
+    "XM1": ("pfet_01v8_lvt", 32, 2, "fo", "inn", "tail"),
+    "XM2": ("pfet_01v8_lvt", 32, 2, "fd", "inp", "tail"),
+    "XMS1A": ("nfet_01v8", 2, 8, "fo", "vbn", "vss"),
+    "XMS1B": ("nfet_01v8", 2, 8, "fo", "vbn", "vss"),
+    "XMS1C": ("nfet_01v8", 2, 8, "fo", "vbn", "vss"),
+    "XMS1D": ("nfet_01v8", 2, 8, "fo", "vbn", "vss"),
+    "XMS2A": ("nfet_01v8", 2, 8, "fd", "vbn", "vss"),
+    "XMS2B": ("nfet_01v8", 2, 8, "fd", "vbn", "vss"),
+    "XMS2C": ("nfet_01v8", 2, 8, "fd", "vbn", "vss"),
+    "XMS2D": ("nfet_01v8", 2, 8, "fd", "vbn", "vss"),
+    "XMN1": ("nfet_01v8", 4, 1, "out", "vbnc", "fo"),
+    "XMN2": ("nfet_01v8", 4, 1, "cd", "vbnc", "fd"),
+    "XML1": ("pfet_01v8_lvt", 16, 4, "pd", "cd", "vdd"),
+    "XML2": ("pfet_01v8_lvt", 16, 4, "po", "cd", "vdd"),
+    "XMP1": ("pfet_01v8_lvt", 16, 1, "cd", "vbpc", "pd"),
+    "XMP2": ("pfet_01v8_lvt", 16, 1, "out", "vbpc", "po"),
+    "XMBN0": ("pfet_01v8_lvt", 8, 4, "vbnc", "vbp", "vdd"),
+    "XMBN1": ("nfet_01v8", 0.42, 16, "vbnc", "vbnc", "vss"),
+    "XMBP0": ("nfet_01v8", 1, 8, "vbpc", "vbn", "vss"),
+    "XMBP1": ("pfet_01v8_lvt", 1, 8, "vbpc", "vbpc", "vdd"),
+}
+
+# pair dummies: the pair's size, every terminal on tail, so that LVS drops them
+DUMMY = "dummy"
+
+# a row of taps in a band, under the hooks that cross it (li alone, no met1)
+TAP = "tap"
+
+# devices drawn with the drain on the right
+MIRRORED = {"XM2", "XMS1B", "XMS2B", "XMS1D", "XMS2D", "XMN1", "XMN2", "XMP2", "XMP1"}
+
+# blocks from the bottom: guard ring kind, ring net, then bands of met2 buses (nets from the
+# bottom up) and rows of devices with the side of their gate heads
+BLOCKS = (
+    ("n", "tail", (
+        ("band", ("fo", "fd", "tail")),
+        ("row", "top", "centre", (DUMMY, "XM1", "XM2", DUMMY)),
+        ("band", ("tail", "inp", "inn")),
+    )),
+    ("p", "vss", (
+        ("band", ("vbn",)),
+        ("row", "bottom", "centre", ("XMS1A", "XMS2A", "XMS2B", "XMS1B")),
+        ("band", ("fo", "vss", "fd", "vbn")),
+        ("row", "bottom", "centre", ("XMS2C", "XMS1C", "XMS1D", "XMS2D")),
+        ("band", ("fo", "vss", "fd", "vbn", "vbnc")),
+        ("row", "bottom", "right", ("XMB0", "XMBP0", "XMBN1", "XMN2", "XMN1")),
+        ("band", ("vss", "vbp", "vbpc", "vbnc", "fo", "fd", "cd", "out")),
+    )),
+    ("n", "vdd", (
+        ("band", ("out", "cd", "vbpc", "vbnc", "pd", "po", "vdd")),
+        ("row", "top", "right", ("XMBN0", "XMBP1", "XML1", "XML2", "XMP1", "XMP2")),
+        ("band", ("cd", "vbpc", TAP, "vbp")),
+        ("row", "bottom", "centre", ("XMT1", "XMT2", "XMT3", "XMB1", "XMT4", "XMT5", "XMT6")),
+        ("band", ("vdd", "tail", "vbp")),
+    )),
+)
+
+# met3 trunk columns: west ones between the pair block and the nmos block, east ones beyond
+WEST = ("fo", "fd", "tail", "vbn")
+EAST = ("vbnc", "vbp", "vbpc", "cd")
+
 BUS = 0.5
 PITCH = 1.0
 TRUNK = 0.5
-MILLER = 50.0
-
-
-def bus(cell, y, x0, x1):
-    """Horizontal met2 bus centred on y."""
-    return devices.box(cell, "met2", x0, y - BUS / 2, x1, y + BUS / 2)
+GAP = 1.0
+CLEAR = 0.8
+RING = 0.34
+INSET = 0.9
+BLOCK_GAP = 2.0
+SIDE = 6.0
+MARGIN = RING + INSET
 
 
 def hook(cell, metal, y):
-    """Run a met1 box's centre up or down to the bus at y and drop a via1 on the bus."""
+    """Run met1 from a box's centre to the bus at y and drop a via1 on the bus; returns x."""
     x0, y0, x1, y1 = metal
     centre = (x0 + x1) / 2
-    half = max((x1 - x0) / 2, 0.16)
     low, high = min(y0, y - BUS / 2), max(y1, y + BUS / 2)
-    devices.box(cell, "met1", centre - half, low, centre + half, high)
-    devices.cuts(cell, "via1", centre - half + 0.085, y - BUS / 2 + 0.085,
-                 centre + half - 0.085, y + BUS / 2 - 0.085, 0.15, 0.32)
-
-
-def trunk(cell, x, y0, y1, taps):
-    """Vertical met3 line at x from y0 to y1 with a via2 onto the met2 bus at each tap y."""
-    devices.box(cell, "met3", x - TRUNK / 2, y0, x + TRUNK / 2, y1)
-    for y in taps:
-        devices.cuts(cell, "via2", x - 0.165, y - 0.165, x + 0.165, y + 0.165, 0.2, 0.4)
+    devices.box(cell, "met1", centre - 0.16, low, centre + 0.16, high)
+    devices.cuts(cell, "via1", centre - 0.075, y - BUS / 2 + 0.085,
+                 centre + 0.075, y + BUS / 2 - 0.085, 0.15, 0.32)
+    return centre
 
 
 def ring_tie(cell, x0, x1, y):
@@ -44,170 +109,156 @@ def ring_tie(cell, x0, x1, y):
                  x1 - 0.085, y + BUS / 2 - 0.085, 0.15, 0.32)
 
 
-def enclose(cell, kind, left, width, base, top, ring, ties):
-    """Guard ring around a block, tied on both sides to the buses at ties."""
-    devices.guard_ring(cell, kind, left, base, left + width, top)
-    for y in ties:
-        ring_tie(cell, left, left + ring, y)
-        ring_tie(cell, left + width - ring, left + width, y)
+def tap_row(cell, kind, x0, x1, y):
+    """Tap strip across a block at y with licon and li only; its ends join the ring's li."""
+    implant = "nsdm" if kind == "n" else "psdm"
+    low, high = y - RING / 2, y + RING / 2
+    devices.box(cell, "tap", x0, low, x1, high)
+    devices.box(cell, implant, x0 - 0.125, low - 0.125, x1 + 0.125, high + 0.125)
+    devices.cuts(cell, "licon", x0 + RING + 0.2, low + 0.06, x1 - RING - 0.2, high - 0.06, 0.17, 0.34)
+    devices.box(cell, "li", x0, low, x1, high)
+
+
+def size(name):
+    return DEVICES["XM1"] if name == DUMMY else DEVICES[name]
+
+
+def nets(name):
+    """Drain, gate and source of a device."""
+    return ("tail",) * 3 if name == DUMMY else DEVICES[name][3:]
+
+
+def row_width(names):
+    return sum(devices.mos_span(1, size(name)[2]) for name in names) + GAP * (len(names) - 1)
+
+
+def block_width(steps):
+    return max(row_width(step[3]) for step in steps if step[0] == "row") + 2 * MARGIN
+
+
+def draw_block(kind, ring_net, steps, width):
+    """One block in its own frame, ring at the origin: devices, hooks, ring and its net's
+    buses. Returns the cell, its height and the other buses as (net, y) -> hook xs."""
+    cell = gdstk.Cell("block")
+    buses = {}
+    y = MARGIN
+    pending = []
+    band = {}
+    for step in steps:
+        if step[0] == "band":
+            band = {}
+            for net in step[1]:
+                centre = y + BUS / 2
+                if net == TAP:
+                    tap_row(cell, kind, 0.0, width, centre)
+                else:
+                    band[net] = centre
+                    buses[(net, centre)] = []
+                y += PITCH
+            y += CLEAR - (PITCH - BUS)
+            # strips or gates of the row below hook up into this band
+            for metal, net in pending:
+                buses[(net, band[net])].append(hook(cell, metal, band[net]))
+            pending = []
+            continue
+        _, head, align, names = step
+        tallest = max(size(name)[1] for name in names)
+        span = row_width(names)
+        x = width - MARGIN - span if align == "right" else (width - span) / 2
+        edge = y if head == "bottom" else y + tallest
+        for name in names:
+            model, w, length = size(name)[:3]
+            drain, gate, source = nets(name)
+            bottom = edge if head == "bottom" else edge - w
+            strips, gates = devices.mos(cell, model, x, bottom, w, length, 1, head=head)
+            left, right = (source, drain) if name in MIRRORED else (drain, source)
+            below = [(gates[0], gate)] if head == "bottom" else [(strips[0], left), (strips[1], right)]
+            above = [(strips[0], left), (strips[1], right)] if head == "bottom" else [(gates[0], gate)]
+            for metal, net in below:
+                buses[(net, band[net])].append(hook(cell, metal, band[net]))
+            pending += above
+            x += devices.mos_span(1, length) + GAP
+        y += tallest + CLEAR
+    height = y - CLEAR + MARGIN
+    devices.guard_ring(cell, kind, 0.0, 0.0, width, height)
+    for net, centre in list(buses):
+        if net == ring_net:
+            devices.box(cell, "met2", 0.0, centre - BUS / 2, width, centre + BUS / 2)
+            ring_tie(cell, 0.0, RING, centre)
+            ring_tie(cell, width - RING, width, centre)
+    return cell, height, buses
 
 
 def draw():
     cell = gdstk.Cell("nutrex_ota")
-    ring = 0.34
-    inset = 0.9
-    left = 0.0
-    # met3 trunk columns
-    west = {"d2": -6.0, "tail": -5.0, "d1": -4.0, "inn": -3.0, "inp": -2.0}
-    width = 46.0
-    east = {"vbp": width + 2.0, "out": width + 3.0}
-    taps = {net: [] for net in list(west) + list(east) + ["vdd", "vss", "vbn"]}
+    pair, nmos, pmos = BLOCKS
+    pair_width = block_width(pair[2])
+    core_width = max(block_width(pmos[2]), block_width(nmos[2]))
+    drawn = [draw_block(*pair, pair_width), draw_block(*nmos, core_width),
+             draw_block(*pmos, core_width)]
 
-    def line(net, y, x0=left, x1=left + width):
-        if net in west:
-            x0 = west[net] - 0.25
-        if net in east:
-            x1 = east[net] + 0.25
-        bus(cell, y, x0, x1)
-        if net in taps:
-            taps[net].append(y)
-        return y
+    # pmos block over the nmos block, pair block left of the pmos block, bottoms level
+    core_x = devices.snap(pair_width + SIDE)
+    pmos_y = devices.snap(drawn[1][1] + BLOCK_GAP)
+    origins = [(0.0, pmos_y), (core_x, 0.0), (core_x, pmos_y)]
+    widths = [pair_width, core_width, core_width]
+    rings = [pair[1], nmos[1], pmos[1]]
 
-    def gate_row(model, x, row, finger_width, count, strip_nets, gate_net):
-        """L = 4 um fingers, heads up, strips hooked to their buses and gates to one new bus."""
-        strips, gates = devices.mos(cell, model, x, row, finger_width, 4.0, count, head="top")
-        for strip, net in zip(strips, strip_nets):
-            hook(cell, strip, net)
-        gate_bus = line(gate_net, row + finger_width + 0.8 + BUS / 2)
-        for gate in gates:
-            hook(cell, gate, gate_bus)
-        return gate_bus
+    buses = []
+    for (block, height, block_buses), (dx, dy), ring_net in zip(drawn, origins, rings):
+        for polygon in block.polygons:
+            cell.add(polygon.copy().translate(dx, dy))
+        for (net, y), xs in block_buses.items():
+            buses.append((net, y + dy, [x + dx for x in xs], net == ring_net, dx))
 
-    # compensation resistor along the bottom
-    resistor_x = west["d2"] - 0.5 + 2.2
-    heads = devices.res_high_po(cell, resistor_x, 0.0, 1.0, 120.0)
-    x0, y0, x1, y1 = heads[0]
-    devices.via_stack(cell, x0, y0, x1, y1, "met1", "met3")
-    devices.box(cell, "met3", west["d2"] - TRUNK / 2, y0, x1, y1)
-    nz_head = heads[1]
+    # trunk columns
+    column = {}
+    for offset, net in enumerate(WEST):
+        column[net] = core_x - 1.5 - offset * PITCH
+    for offset, net in enumerate(EAST):
+        column[net] = core_x + core_width + 2.0 + offset * PITCH
+    # out: one short trunk beside the drains of XMN1 and XMP2, inside the blocks
+    column["out"] = max(x for net, _, xs, _, _ in buses if net == "out" for x in xs) + 0.8
+    port_x = -2.0
 
-    # nmos block: XM6 and XMB0 (heads down), XM3/XM4 ABBAABBA (heads up)
-    base = 4.0
-    y = base + ring + inset
-    vbn_bus = line("vbn", y + BUS / 2, x0=west["d2"] - 1.5)
-    d2_gate = line("d2", vbn_bus + PITCH)
-    row = d2_gate + BUS / 2 + 0.8
-    strips6, gates6 = devices.mos(cell, "nfet_01v8", left + 2.0, row, 10.0, 1.0, 8, head="bottom")
-    x_b0 = left + 2.0 + devices.mos_span(8, 1.0) + 3.0
-    stripsb, gatesb = devices.mos(cell, "nfet_01v8", x_b0, row, 1.0, 4.0, 1, head="bottom")
-    for gate in gates6:
-        hook(cell, gate, d2_gate)
-    hook(cell, gatesb[0], vbn_bus)
-    band = row + 10.0 + 0.8
-    out_n = line("out", band + BUS / 2)
-    vss_low = line("vss", out_n + PITCH)
-    vbp_n = line("vbp", vss_low + PITCH)
-    vss_high = line("vss", vbp_n + PITCH)
-    d2_n = line("d2", vss_high + PITCH)
-    d1_n = line("d1", d2_n + PITCH)
-    for index, strip in enumerate(strips6):
-        hook(cell, strip, vss_low if index % 2 == 0 else out_n)
-    hook(cell, stripsb[0], vbp_n)
-    hook(cell, stripsb[1], vss_low)
-    row = d1_n + BUS / 2 + 0.8
-    d1_gate = gate_row("nfet_01v8", left + 2.0, row, 10.0, 8,
-                       [d1_n, vss_high, d2_n, vss_high] * 2 + [d1_n], "d1")
-    top = d1_gate + BUS / 2 + inset + ring
-    enclose(cell, "p", left, width, base, top, ring, taps["vss"])
-    nmos_top = top
+    # buses, each from its hooks to its trunk or port; the ring's own buses are drawn
+    taps = {}
+    for net, y, xs, on_ring, dx in buses:
+        reach = list(xs)
+        if net in column:
+            reach.append(column[net])
+            taps.setdefault(net, []).append(y)
+        if net in ("inn", "inp"):
+            reach.append(port_x)
+        if on_ring and net not in column:
+            continue
+        if on_ring:
+            reach.append(dx)
+        low = min(reach) - (TRUNK / 2 if net in column and min(reach) == column[net] else 0.3)
+        high = max(reach) + (TRUNK / 2 if net in column and max(reach) == column[net] else 0.3)
+        devices.box(cell, "met2", low, y - BUS / 2, high, y + BUS / 2)
 
-    # input pair: ABBA over BAAB, A = XM1 (inn, d1), B = XM2 (inp, d2)
-    base = nmos_top + 2.0
-    y = base + ring + inset
-    inn_low = line("inn", y + BUS / 2)
-    inp_low = line("inp", inn_low + PITCH)
-    row = inp_low + BUS / 2 + 0.8
-    pair_x = left + (width - devices.mos_span(4, 8.0)) / 2
-    strips2, gates2 = devices.mos(cell, "pfet_01v8_lvt", pair_x, row, 2.0, 8.0, 4, head="bottom")
-    for gate, net in zip(gates2, "BAAB"):
-        hook(cell, gate, inn_low if net == "A" else inp_low)
-    band = row + 2.0 + 0.8
-    d2_low = line("d2", band + BUS / 2)
-    tail_low = line("tail", d2_low + PITCH)
-    d1_low = line("d1", tail_low + PITCH)
-    for strip, net in zip(strips2, [d2_low, tail_low, d1_low, tail_low, d2_low]):
-        hook(cell, strip, net)
-    # n-tap strip between the rows keeps every p-diffusion near a well tie
-    middle = d1_low + PITCH
-    devices.tap(cell, "n", left + ring, middle - ring / 2, left + width - ring, middle + ring / 2)
-    d1_high = line("d1", d1_low + 2 * PITCH)
-    tail_high = line("tail", d1_high + PITCH)
-    d2_high = line("d2", tail_high + PITCH)
-    row = d2_high + BUS / 2 + 0.8
-    strips1, gates1 = devices.mos(cell, "pfet_01v8_lvt", pair_x, row, 2.0, 8.0, 4, head="top")
-    for strip, net in zip(strips1, [d1_high, tail_high, d2_high, tail_high, d1_high]):
-        hook(cell, strip, net)
-    y = row + 2.0 + 0.8
-    inn_high = line("inn", y + BUS / 2)
-    inp_high = line("inp", inn_high + PITCH)
-    for gate, net in zip(gates1, "ABBA"):
-        hook(cell, gate, inn_high if net == "A" else inp_high)
-    top = inp_high + BUS / 2 + inset + ring
-    enclose(cell, "n", left, width, base, top, ring, (tail_low, tail_high))
-    pair_top = top
-
-    # pmos block: XMB1, XMT1, XMT2 and the seven load units on one diffusion
-    base = pair_top + 2.0
-    y = base + ring + inset
-    out_p = line("out", y + BUS / 2)
-    vbp_p = line("vbp", out_p + PITCH)
-    vdd_p = line("vdd", vbp_p + PITCH)
-    tail_p = line("tail", vdd_p + PITCH)
-    row = tail_p + BUS / 2 + 0.8
-    x_bias = left + (width - devices.mos_span(10, 4.0)) / 2
-    vbp_gate = gate_row("pfet_01v8_lvt", x_bias, row, 16.0, 10,
-                        [vbp_p, vdd_p, tail_p] + [vdd_p, out_p] * 4, "vbp")
-    top = vbp_gate + BUS / 2 + inset + ring
-    enclose(cell, "n", left, width, base, top, ring, taps["vdd"])
-    pmos_top = top
-
-    # trunks
-    for net, x in list(west.items()) + list(east.items()):
-        ys = taps[net]
-        low, high = min(ys), max(ys)
-        if net == "d2":
-            low = heads[0][1]
-        trunk(cell, x, low - 0.25, high + 0.25, ys)
-
-    # miller capacitor, bottom plate (out) joined to the out trunk in met3
-    # right edge just past the resistor's nz head, which the top plate must cover
-    cap_x = max(east["out"] + 4.5, nz_head[2] + 3.0 - MILLER)
-    cap_y = 6.0
-    devices.cap_mim_m3_1(cell, cap_x, cap_y, MILLER, MILLER)
-    devices.box(cell, "met3", cap_x - 2.0, cap_y - 0.2, cap_x, cap_y + MILLER + 0.2)
-    strap = taps["out"][0]
-    devices.box(cell, "met3", east["out"] - TRUNK / 2, strap - 1.0, cap_x - 1.0, strap + 1.0)
-
-    # nz: resistor head up to the top plate in met4
-    x0, y0, x1, y1 = nz_head
-    devices.via_stack(cell, x0, y0, x1, y1, "met1", "met4")
-    devices.box(cell, "met4", x0, y0, x1, cap_y + 2.0)
-
-    # tail named for the loop bench's headroom probe
-    devices.net_label(cell, "met3", west["tail"], taps["tail"][0], "tail")
+    for net, ys in taps.items():
+        x = column[net]
+        devices.box(cell, "met3", x - TRUNK / 2, min(ys) - BUS / 2, x + TRUNK / 2, max(ys) + BUS / 2)
+        for y in ys:
+            devices.cuts(cell, "via2", x - 0.165, y - 0.165, x + 0.165, y + 0.165, 0.2, 0.4)
 
     # ports
-    half = TRUNK / 2
-    for name, y in (("inn", pair_top - 3.0), ("inp", pair_top - 5.0)):
-        x = west[name]
-        devices.port(cell, "met3", x - half, y, x + half, y + 1.0, name)
-    x = east["out"]
-    devices.port(cell, "met3", x - half, strap + 3.0, x + half, strap + 4.0, "out")
-    x = west["d2"]
-    low, high = vbn_bus - BUS / 2, vbn_bus + BUS / 2
-    devices.port(cell, "met2", x - 1.5, low, x - 0.7, high, "vbn")
-    devices.port(cell, "met1", left + 10.0, pmos_top - ring, left + 11.0, pmos_top, "vdd")
-    devices.port(cell, "met1", left + 10.0, 4.0, left + 11.0, 4.0 + ring, "vss")
+    for net, y, _, _, _ in buses:
+        if net in ("inn", "inp"):
+            devices.port(cell, "met2", port_x - 0.6, y - BUS / 2, port_x, y + BUS / 2, net)
+    ys, x = taps["vbn"], column["vbn"]
+    devices.port(cell, "met3", x - TRUNK / 2, min(ys) - 1.5, x + TRUNK / 2, min(ys) - BUS / 2, "vbn")
+    ys, x = taps["out"], column["out"]
+    devices.port(cell, "met3", x - TRUNK / 2, max(ys) - 1.0, x + TRUNK / 2, max(ys), "out")
+    x, y = origins[2]
+    top = y + drawn[2][1]
+    devices.port(cell, "met1", x + 2.0, top - RING, x + 3.0, top, "vdd")
+    devices.port(cell, "met1", core_x + 2.0, 0.0, core_x + 3.0, RING, "vss")
+
+    # tail named for the benches' headroom probe
+    devices.net_label(cell, "met3", column["tail"], taps["tail"][0], "tail")
     return cell
 
 
