@@ -1,4 +1,4 @@
-"""nutrex_bias: vcas and vbn from the gate line."""
+"""nutrex_bias: vcas and vbn from the gate line, vcas bypassed to vdd by a MIM plate."""
 from __future__ import annotations
 
 import sys
@@ -9,6 +9,11 @@ import devices
 import output
 from devices import FINGER_LENGTH, FINGER_PITCH, FINGER_WIDTH
 
+# vcas bypass plate (schematic XCV) right of the devices
+PLATE = 45.0
+PLATE_X = 7.3
+PLATE_Y = -0.8
+CONTACT = 3.0
 
 def draw():
     cell = gdstk.Cell("nutrex_bias")
@@ -55,10 +60,25 @@ def draw():
     devices.box(cell, "li", x0, y0 - 0.08, gate_li[2], y1 + 0.08)
     devices.box(cell, "li", gate_li[0], y0 - 0.08, gate_li[2], gate_li[1])
     devices.port(cell, "met1", *gate_metal, "vcas")
+    vcas_pad = gate_metal
 
     # vg: the copies' gate
     _, gate_metal = devices.poly_column(cell, -0.45, row + 0.4, top - 0.4)
     devices.port(cell, "met1", *gate_metal, "vg")
+
+    # vcas bypass: top plate on vcas, met3 bottom plate on vdd
+    devices.cap_mim_m3_1(cell, PLATE_X, PLATE_Y, PLATE, PLATE, CONTACT, "left", cover=False)
+
+    # vcas up to met4 beside the gate pad and across to the plate's via3 band, over n-well
+    x0, y0, x1, y1 = vcas_pad
+    middle = (y0 + y1) / 2
+    devices.via_stack(cell, x1, middle - 0.25, x1 + 0.5, middle + 0.25, "met1", "met4")
+    devices.box(cell, "met4", x1, middle - 0.25, PLATE_X + 0.5, middle + 0.25)
+    devices.box(cell, "nwell", right, row - 0.57, x1 + 1.0, top + 1.18)
+
+    # vdd: the n-tap rail up to met3 and across to the bottom plate
+    devices.via_stack(cell, right - 1.5, top + 0.59, right, top + 1.0, "met1", "met3")
+    devices.box(cell, "met3", right - 1.5, top + 0.59, PLATE_X, top + 1.0)
 
     devices.port(cell, "met1", left + 0.5, top + 0.59, left + 1.5, top + 1.0, "vdd")
     devices.port(cell, "met1", left + 0.5, -1.0, left + 1.5, -0.59, "vss")
