@@ -1,4 +1,4 @@
-Nutrex gate-line capacitor: C(vg->vdd) of the cell against four typed plates, and C(vg->vss) (x1 and x2 nutrex_cvg)
+Nutrex gate-line capacitor: C(vg->vdd) of the cell against five typed plates, and C(vg->vss) (x1 and x2 nutrex_cvg)
 .param vgate={vdd-1.1}
 
 * cell: vg driven, the current into vdd sensed
@@ -11,13 +11,14 @@ Vg2 vg2 0 dc {vgate} ac 1
 Vd2 vdd2 0 dc {vdd} ac 1
 x2 vg2 vdd2 nutrex_cvg
 
-* the schematic's four plates
+* the schematic's five plates
 Vgr vgr 0 dc {vgate} ac 1
 Vdr vddr 0 {vdd}
 XC1 vgr vddr sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XC2 vgr vddr sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XC3 vgr vddr sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XC4 vgr vddr sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC5 vgr vddr sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 .control
 save i(Vd1) i(Vg2) i(Vdr)
