@@ -109,9 +109,9 @@ Each drawn cell has its own configuration of kind analog with one row on the blo
 | nutrex_ota | 128.4 × 84.9 | open-loop gain (dB) | ≥ 70 | 78.99 | 79.05 | 78.48 |
 | nutrex_mirror | 71.2 × 64.0 | output over reference current against 130/49 (%) | ≤ 1 | 0.323 | 0.793 | 0.211 |
 | nutrex_trim | 30.5 × 29.7 | each bit alone into sa and sb against 2^k units of one typed finger, worst of bits and sides (% of a trim step) | ≤ 10 | 2.18 | 1.34 | 2.35 |
-| nutrex_bias | 6.5 × 17.7 | vbn and vcas against the schematic's devices at the working gate line (%) | ≤ 2 | 1.7e-11 | 2.0e-5 | 1.3e-5 |
+| nutrex_bias | 53.3 × 45.5 | vbn and vcas against the schematic's devices at the working gate line (%) | ≤ 2 | 1.7e-11 | 2.0e-5 | 1.3e-5 |
 | nutrex_startup | 10.5 × 35.8 | current drawn from vg and vbn once released (nA) | ≤ 1 | 0.0019 | 0.0013 | 0.0127 |
-| nutrex_cvg | 103.2 × 103.2 | C(vg→vdd) against the schematic's four plates (%) | ≤ 2 | 0.257 | 0.229 | 0.289 |
+| nutrex_cvg | 103.2 × 154.4 | C(vg→vdd) against the schematic's five plates (%) | ≤ 2 | 0.308 | 0.275 | 0.347 |
 
 The extracted junction areas of nutrex_ztc equal the schematic's on every device, and the
 extracted k is 0.3059 (tests/test_ztc_junction.py). The drawn deep n-wells extract no ps2dn
@@ -127,11 +127,15 @@ start-up bench also prints the sense threshold, the copy current at which st swi
 working value: 0.454 at tt, 0.398 at ss_cold and 0.478 at ff_hot
 (`signoff run signoff/nutrex_startup.toml`).
 
-nutrex_cvg gives 20.17 pF from vg to vdd at tt, 0.26 % above its four plates, and 3.3 fF from vg
-to vss at every corner (`signoff run signoff/nutrex_cvg.toml`, extracted). Its bottom plate, one
-met3 sheet on vdd, runs 1 µm beyond every plate, so that no vg metal lies over bare substrate.
-Its vg metal covers the via3 bands alone, since Magic counts met4 over met3 as wiring
-capacitance even where the plate lies between them. The top wiring does not use the cell yet.
+nutrex_bias bypasses vcas to vdd with one 45 µm plate right of its devices. Its vcas wiring
+has 17.6 fF to vdd and 2.9 fF to vss at tt (`signoff run signoff/nutrex_bias.toml`, extracted).
+
+nutrex_cvg gives 25.23 pF from vg to vdd at tt, 0.31 % above its five plates, and 4.9 fF from vg
+to vss at every corner (`signoff run signoff/nutrex_cvg.toml`, extracted). The plates sit two by
+two with the fifth alone in a third row. Its bottom plate, one met3 sheet on vdd, runs 1 µm
+beyond every plate, so that no vg metal lies over bare substrate. Its vg metal covers the via3
+bands alone, since Magic counts met4 over met3 as wiring capacitance even where the plate lies
+between them.
 
 ## Use
 
