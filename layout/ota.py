@@ -63,7 +63,7 @@ BLOCKS = (
         ("row", "bottom", "centre", ("XMS1A", "XMS2A", "XMS2B", "XMS1B")),
         ("band", ("fo", "vss", "fd", "vbn")),
         ("row", "bottom", "centre", ("XMS2C", "XMS1C", "XMS1D", "XMS2D")),
-        ("band", ("fo", "vss", "fd", "vbn", "vbnc")),
+        ("band", ("fo", "vss", "fd", TAP, "vbn", "vbnc")),
         ("row", "bottom", "right", ("XMB0", "XMBP0", "XMBN1", "XMN2", "XMN1")),
         ("band", ("vss", "vbp", "vbpc", "vbnc", "fo", "fd", "cd", "out")),
     )),
