@@ -119,6 +119,16 @@ def tap_row(cell, kind, x0, x1, y):
     devices.box(cell, "li", x0, low, x1, high)
 
 
+def column_tap(cell, kind, x, y0, y1):
+    """Upright tap strip centred on x from y0 to y1 with licon and li."""
+    implant = "nsdm" if kind == "n" else "psdm"
+    low, high = x - RING / 2, x + RING / 2
+    devices.box(cell, "tap", low, y0, high, y1)
+    devices.box(cell, implant, low - 0.125, y0 - 0.125, high + 0.125, y1 + 0.125)
+    devices.cuts(cell, "licon", low + 0.06, y0 + 0.12, high - 0.06, y1 - 0.12, 0.17, 0.34)
+    devices.box(cell, "li", low, y0, high, y1)
+
+
 def size(name):
     return DEVICES["XM1"] if name == DUMMY else DEVICES[name]
 
@@ -165,11 +175,11 @@ def draw_block(kind, ring_net, steps, width):
         tallest = max(size(name)[1] for name in names)
         span = row_width(names)
         x = width - MARGIN - span if align == "right" else (width - span) / 2
-        edge = y if head == "bottom" else y + tallest
+        # devices level on the strip side: short strip hooks, the gate hooks cross the room
         for name in names:
             model, w, length = size(name)[:3]
             drain, gate, source = nets(name)
-            bottom = edge if head == "bottom" else edge - w
+            bottom = y + tallest - w if head == "bottom" else y
             strips, gates = devices.mos(cell, model, x, bottom, w, length, 1, head=head)
             left, right = (source, drain) if name in MIRRORED else (drain, source)
             below = [(gates[0], gate)] if head == "bottom" else [(strips[0], left), (strips[1], right)]
@@ -178,6 +188,9 @@ def draw_block(kind, ring_net, steps, width):
                 buses[(net, band[net])].append(hook(cell, metal, band[net]))
             pending += above
             x += devices.mos_span(1, length) + GAP
+            # a tap in each gap keeps every diffusion within 15 um of one
+            if name != names[-1]:
+                column_tap(cell, kind, x - GAP / 2, y, y + tallest)
         y += tallest + CLEAR
     height = y - CLEAR + MARGIN
     devices.guard_ring(cell, kind, 0.0, 0.0, width, height)
