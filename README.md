@@ -106,7 +106,7 @@ Each drawn cell has its own configuration of kind analog with one row on the blo
 |---|---|---|---|---|---|---|
 | nutrex_ztc | 31.0 × 7.6 | current of a and b against the schematic's devices (%) | ≤ 2 | 2.3e-6 | 1.2e-6 | 1.6e-6 |
 | nutrex_rref | 24.6 × 74.9 | R at −40, 27 and 105 °C against the schematic (%) | ≤ 0.3 | 6.1e-10 | 3.3e-10 | 2.1e-10 |
-| nutrex_ota | 128.4 × 84.9 | open-loop gain (dB) | ≥ 70 | 78.99 | 79.05 | 78.48 |
+| nutrex_ota | 72.6 × 104.8 | open-loop gain (dB) | ≥ 70 | 73.97 | 70.46 | 76.17 |
 | nutrex_mirror | 71.2 × 64.0 | output over reference current against 130/49 (%) | ≤ 1 | 0.323 | 0.793 | 0.211 |
 | nutrex_trim | 30.5 × 29.7 | each bit alone into sa and sb against 2^k units of one typed finger, worst of bits and sides (% of a trim step) | ≤ 10 | 2.18 | 1.34 | 2.35 |
 | nutrex_bias | 53.3 × 45.5 | vbn and vcas against the schematic's devices at the working gate line (%) | ≤ 2 | 1.7e-11 | 2.0e-5 | 1.3e-5 |
@@ -126,6 +126,21 @@ fingers in series carry 1.3 to 2.4 % of a step more than half a finger; the othe
 start-up bench also prints the sense threshold, the copy current at which st switches over its
 working value: 0.454 at tt, 0.398 at ss_cold and 0.478 at ff_hot
 (`signoff run signoff/nutrex_startup.toml`).
+
+nutrex_ota draws every device as one finger on its own diffusion, so its extracted junction areas
+equal the schematic's. The input pair sits between two dummies of its size with every terminal on
+tail, which LVS drops, and the sinks stand ABBA over BAAB. The out net has 11.8 fF of wiring at
+tt, 1.8 fF of it to vss (`signoff run signoff/nutrex_ota.toml`, extracted). The same run gives
+these figures of the OTA bench, and the schematic
+(`signoff sim signoff/nutrex_ota.toml ota --corner C --schematic`) is within 0.01 dB of gain and
+1 degree of phase margin of them.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| g_m (µS) | 24.5 | 26.9 | 22.6 |
+| phase margin at β = 4 (°) | 62.3 | 63.7 | 60.0 |
+| supply current (µA) | 6.12 | 6.57 | 5.73 |
+| offset (mV) | 0.061 | 0.047 | 0.091 |
 
 nutrex_bias bypasses vcas to vdd with one 45 µm plate right of its devices. Its vcas wiring
 has 17.6 fF to vdd and 2.9 fF to vss at tt (`signoff run signoff/nutrex_bias.toml`, extracted).
