@@ -49,11 +49,14 @@ Cw_ob outb 0 50f
 Vpr vg x dc 0 ac 1
 Ipr 0 vg dc 0 ac 0
 
+* node b's admittance probe
+Icb 0 b dc 0 ac 0
+
 * The nodeset is only a first guess at the working point: it spares the op 2.8 s of gmin stepping.
 .nodeset v(vg)={vdd-1.12} v(x)={vdd-1.12} v(a)=0.69 v(b)=0.69
 .control
 set wr_singlescale
-save v(vg) i(Vpr) v(vdd) v(xota.tail)
+save v(vg) v(b) i(Vpr) v(vdd) v(xota.tail)
 foreach c 0 32 63
 
   * code bits
@@ -100,6 +103,21 @@ foreach c 0 32 63
   alter Ipr acmag = 1
   ac dec 20 1 100meg
   wrdata loop_c{$c}_i.txt v(vg) i(Vpr)
+  alter Ipr acmag = 0
+
+  * node b's pole at code 0
+  * At 20 MHz the loop gain is far below one, so the admittance at b is the resistor's
+  * conductance and C_b, and f_b is their ratio.
+  if $c = 0
+    alter Icb acmag = 1
+    ac lin 3 19meg 21meg
+    let yb = 1/v(b)
+    let cb = imag(yb)/(2*pi*frequency)*1e12
+    let fb = real(yb)/imag(yb)*frequency
+    meas ac cb_c0_pf find cb at=20e6
+    meas ac fb_c0_hz find fb at=20e6
+    alter Icb acmag = 0
+  end
 end
 .endc
 .end

@@ -17,7 +17,8 @@ NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "b": 2, "f": 2, "h": 2,
 # each bench's probe: rewired pins, and its own elements (nodes, dc value)
 BENCHES = {
     "loop": ({("xota", "out"): "x"},
-             {"vpr": (("vg", "x"), 0.0), "ipr": (("0", "vg"), 0.0)}),
+             {"vpr": (("vg", "x"), 0.0), "ipr": (("0", "vg"), 0.0),
+              "icb": (("0", "b"), 0.0)}),
     "op": ({("xmirror", "a"): "a_mirror"},
            {"vprobe_a": (("a_mirror", "a"), 0.0)}),
 }
