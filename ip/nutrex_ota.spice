@@ -16,8 +16,11 @@ XMT5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 as=4.64 ad=4.64 
 XMT6 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58      $ unit 6
 
 * input pair, n-well on tail
-XM1 fo inn tail tail sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=1 as=9.28 ad=9.28 ps=64.58 pd=64.58       $ 64 um2 for matching; W/L 16 keeps gm/ID ~14 at ff_hot, for f_u there
-XM2 fd inp tail tail sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=1 as=9.28 ad=9.28 ps=64.58 pd=64.58       $ matched to XM1
+* each side is two halves, drawn ABBA, so that a gradient across the pair cancels
+XM1A fo inn tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58       $ 64 um2 a side for matching; W/L 16 a side keeps gm/ID ~14 at ff_hot, for f_u there
+XM1B fo inn tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58       $ second half of XM1
+XM2A fd inp tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58       $ matched to XM1A
+XM2B fd inp tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58       $ second half of XM2
 
 * folding sinks, four vbn units a side
 XMS1A fo vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58              $ vbn unit's W/L at twice L for r_out: 4 x 0.58 uA, half tail plus 0.7-1.1 uA
