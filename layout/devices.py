@@ -31,6 +31,16 @@ CUT_ABOVE = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3"}
 STRIP = 0.29
 HEAD = 0.485
 
+# long finger 0.42/10 of the mirror, trim, bias and start-up, drawn upright
+FINGER_WIDTH = 0.42
+FINGER_LENGTH = 10.0
+FINGER_PITCH = 0.69
+FINGER_END = 0.29
+
+# met1 drain tracks above a row of long fingers
+TRACK_WIDTH = 0.32
+TRACK_PITCH = 0.52
+
 KINDS = {
     "nfet_01v8": {"implant": "nsdm", "well": None, "threshold": None},
     "pfet_01v8": {"implant": "psdm", "well": "nwell", "threshold": None},
@@ -204,13 +214,19 @@ def res_high_po(cell, x, y, width, length):
     return heads
 
 
-def cap_mim_m3_1(cell, x, y, width, length, contact=3.0):
+def cap_mim_m3_1(cell, x, y, width, length, contact=3.0, edge="left", cover=True):
     """MIM capacitor: met3 bottom plate 0.2 beyond capm, met4 top plate on a via3 band
-    of the given width along the left edge; returns the met3 and met4 boxes."""
+    of the given width along the left or right edge; returns the met3 and met4 boxes.
+    With cover False the met4 covers the via3 band alone: Magic books met4 over met3 as
+    wiring capacitance even where capm lies between them."""
     box(cell, "capm", x, y, x + width, y + length)
     bottom = box(cell, "met3", x - 0.2, y - 0.2, x + width + 0.2, y + length + 0.2)
-    cuts(cell, "via3", x + 0.3, y + 0.3, x + contact, y + length - 0.3, 0.2, 0.4)
-    top = box(cell, "met4", x + 0.2, y + 0.2, x + width - 0.2, y + length - 0.2)
+    band = (x + 0.3, x + contact) if edge == "left" else (x + width - contact, x + width - 0.3)
+    cuts(cell, "via3", band[0], y + 0.3, band[1], y + length - 0.3, 0.2, 0.4)
+    if cover:
+        top = box(cell, "met4", x + 0.2, y + 0.2, x + width - 0.2, y + length - 0.2)
+    else:
+        top = box(cell, "met4", band[0] - 0.1, y + 0.2, band[1] + 0.1, y + length - 0.2)
     return bottom, top
 
 
@@ -291,11 +307,10 @@ def via2_pad(cell, x, y):
     return box(cell, "met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
 
-def short_mos(cell, kind, x, y, width, head="top"):
-    """One 0.15 um finger with both strips contacted and a widened gate head that leaves the
-    diffusion before it widens; the caller draws npc 0.16 to 0.53 beyond the head's edge.
-    Returns the met1 boxes of the two strips and of the head, as mos() does."""
-    length = 0.15
+def short_mos(cell, kind, x, y, width, head="top", length=0.15):
+    """One short finger with both strips contacted and a gate head at least 0.33 wide that
+    leaves the diffusion before it widens; the caller draws npc 0.16 to 0.53 beyond the head's
+    edge. Returns the met1 boxes of the two strips and of the head, as mos() does."""
     span = mos_span(1, length)
     box(cell, "diffusion", x, y, x + span, y + width)
     strips = [diffusion_contact(cell, left, y, left + STRIP, y + width)
@@ -307,7 +322,8 @@ def short_mos(cell, kind, x, y, width, head="top"):
     centre = x + STRIP + length / 2
     far = y - 0.13 if head == "top" else y + width + 0.13
     box(cell, "poly", centre - length / 2, far, centre + length / 2, edge + direction * 0.1)
-    box(cell, "poly", centre - 0.165, *across(0.1, 0.51)[:1], centre + 0.165, across(0.1, 0.51)[1])
+    half = max(0.165, length / 2)
+    box(cell, "poly", centre - half, across(0.1, 0.51)[0], centre + half, across(0.1, 0.51)[1])
     box(cell, "licon", centre - 0.085, across(0.26, 0.43)[0], centre + 0.085, across(0.26, 0.43)[1])
     box(cell, "li", centre - 0.165, across(0.18, 0.51)[0], centre + 0.165, across(0.18, 0.51)[1])
     box(cell, "mcon", centre - 0.085, across(0.26, 0.43)[0], centre + 0.085, across(0.26, 0.43)[1])
@@ -315,3 +331,32 @@ def short_mos(cell, kind, x, y, width, head="top"):
     parts = KINDS[kind]
     box(cell, parts["implant"], x - 0.125, y - 0.125, x + span + 0.125, y + width + 0.125)
     return strips, [gate]
+
+
+def outward(edge, side, near, far):
+    """An interval from near to far beyond an edge, on the left (side -1) or right (+1)."""
+    return tuple(sorted((edge + side * near, edge + side * far)))
+
+
+def drop(cell, x, start, centre):
+    """Li from a contact to a track, and the mcon onto it."""
+    end = centre + 0.085 if centre > start else centre - 0.085
+    box(cell, "li", x + 0.125, start, x + 0.295, end)
+    box(cell, "mcon", x + 0.125, centre - 0.085, x + 0.295, centre + 0.085)
+
+
+def li_run(cell, contact, y):
+    """Li over a licon row, run up or down to y."""
+    x0, y0, x1, y1 = contact
+    return box(cell, "li", x0, min(y0 - 0.08, y), x1, max(y1 + 0.08, y))
+
+
+def li_join(cell, first, second):
+    """Li over two licon rows at one height and the gap between them."""
+    return box(cell, "li", min(first[0], second[0]), first[1] - 0.08,
+               max(first[2], second[2]), first[3] + 0.08)
+
+
+def contact_centre(contact):
+    x0, y0, x1, y1 = contact
+    return (x0 + x1) / 2, (y0 + y1) / 2

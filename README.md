@@ -97,7 +97,7 @@ at 105 °C at tt; the replica cancels most of it in the output.
 
 ### Drawn core
 
-![the seven drawn cells](doc/img/core.png)
+![the drawn cells](doc/img/core.png)
 
 Each drawn cell has its own configuration of kind analog with one row on the block alone, run by
 `signoff run signoff/CELL.toml` (extracted, with capacitance).
@@ -106,11 +106,12 @@ Each drawn cell has its own configuration of kind analog with one row on the blo
 |---|---|---|---|---|---|---|
 | nutrex_ztc | 31.0 × 7.6 | current of a and b against the schematic's devices (%) | ≤ 2 | 2.3e-6 | 1.2e-6 | 1.6e-6 |
 | nutrex_rref | 24.6 × 74.9 | R at −40, 27 and 105 °C against the schematic (%) | ≤ 0.3 | 6.1e-10 | 3.3e-10 | 2.1e-10 |
-| nutrex_ota | 128.4 × 84.9 | open-loop gain (dB) | ≥ 70 | 78.99 | 79.05 | 78.48 |
+| nutrex_ota | 72.6 × 104.8 | open-loop gain (dB) | ≥ 70 | 73.97 | 70.46 | 76.17 |
 | nutrex_mirror | 71.2 × 64.0 | output over reference current against 130/49 (%) | ≤ 1 | 0.323 | 0.793 | 0.211 |
-| nutrex_trim | 30.5 × 29.7 | each bit alone into sa and sb against 2^k units of one typed finger, worst of bits and sides (% of a trim step) | ≤ 10 | 2.18 | 1.34 | 2.36 |
-| nutrex_bias | 6.5 × 17.7 | vbn and vcas against the schematic's devices at the working gate line (%) | ≤ 2 | 1.7e-11 | 2.0e-5 | 1.3e-5 |
+| nutrex_trim | 30.5 × 29.7 | each bit alone into sa and sb against 2^k units of one typed finger, worst of bits and sides (% of a trim step) | ≤ 10 | 2.18 | 1.34 | 2.35 |
+| nutrex_bias | 53.3 × 45.5 | vbn and vcas against the schematic's devices at the working gate line (%) | ≤ 2 | 1.7e-11 | 2.0e-5 | 1.3e-5 |
 | nutrex_startup | 10.5 × 35.8 | current drawn from vg and vbn once released (nA) | ≤ 1 | 0.0019 | 0.0013 | 0.0127 |
+| nutrex_cvg | 103.2 × 154.4 | C(vg→vdd) against the schematic's five plates (%) | ≤ 2 | 0.308 | 0.275 | 0.347 |
 
 The extracted junction areas of nutrex_ztc equal the schematic's on every device, and the
 extracted k is 0.3059 (tests/test_ztc_junction.py). The drawn deep n-wells extract no ps2dn
@@ -119,16 +120,37 @@ diode, so the schematic has none either; its reverse leakage at 105 °C is below
 nutrex_trim, nutrex_bias and nutrex_startup draw every finger on its own diffusion, so their
 extracted junction areas equal the schematic's. In nutrex_trim the worst bit is bit 0, whose two
 fingers in series carry 1.3 to 2.4 % of a step more than half a finger; the other bits stay within
-0.4 % of a step, and sa and sb agree within 1e-7 %. The schematic's switches and pull-ups are
-L = 0.5 µm and leak 0.0015 nA into vg at ff_hot with every bit off and 0.017 nA with every bit on
-(`signoff sim signoff/nutrex_trim.toml trim_array --corner ff_hot --schematic`), against a budget
-of 4 nA. The drawn cell still has them at L = 0.15 µm, and its extraction leaks 20.4 nA at both
-codes there (the same command without --schematic). The start-up block bench also prints the
-sense threshold, the copy current at which st switches over its working value. The schematic's
-eleven sink fingers give 0.412 at tt, 0.360 at ss_cold and 0.433 at ff_hot (`signoff sim
-signoff/nutrex_startup.toml release --corner C --schematic`). The drawn cell still has the
-first-cut kick and ten sink fingers, and gave 0.454, 0.398 and 0.478 extracted (`signoff run
-signoff/nutrex_startup.toml`).
+0.2 % of a step, and sa and sb agree within 1e-7 %. The switches and pull-ups (L = 0.5 µm) leak
+0.0015 nA into vg at ff_hot with every bit off and 0.017 nA with every bit on, against a budget of
+4 nA (`signoff run signoff/nutrex_trim.toml`, extracted). The start-up
+block bench also prints the sense threshold, the copy current at which st switches over its
+working value. The schematic's eleven sink fingers give 0.412 at tt, 0.360 at ss_cold and 0.433
+at ff_hot (`signoff sim signoff/nutrex_startup.toml release --corner C --schematic`).
+
+nutrex_ota draws every device as one finger on its own diffusion, so its extracted junction areas
+equal the schematic's. The input pair sits between two dummies of its size with every terminal on
+tail, which LVS drops, and the sinks stand ABBA over BAAB. The out net has 11.8 fF of wiring at
+tt, 1.8 fF of it to vss (`signoff run signoff/nutrex_ota.toml`, extracted). The same run gives
+these figures of the OTA bench, and the schematic
+(`signoff sim signoff/nutrex_ota.toml ota --corner C --schematic`) is within 0.01 dB of gain and
+1 degree of phase margin of them.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| g_m (µS) | 24.5 | 26.9 | 22.6 |
+| phase margin at β = 4 (°) | 62.3 | 63.7 | 60.0 |
+| supply current (µA) | 6.12 | 6.57 | 5.73 |
+| offset (mV) | 0.061 | 0.047 | 0.091 |
+
+nutrex_bias bypasses vcas to vdd with one 45 µm plate right of its devices. Its vcas wiring
+has 17.6 fF to vdd and 2.9 fF to vss at tt (`signoff run signoff/nutrex_bias.toml`, extracted).
+
+nutrex_cvg gives 25.23 pF from vg to vdd at tt, 0.31 % above its five plates, and 4.9 fF from vg
+to vss at every corner (`signoff run signoff/nutrex_cvg.toml`, extracted). The plates sit two by
+two with the fifth alone in a third row. Its bottom plate, one met3 sheet on vdd, runs 1 µm
+beyond every plate, so that no vg metal lies over bare substrate. Its vg metal covers the via3
+bands alone, since Magic counts met4 over met3 as wiring capacitance even where the plate lies
+between them.
 
 ## Use
 
@@ -154,7 +176,8 @@ patch, numpy, pytest, gdstk, matplotlib) and calls `make` and `make test`.
 - ip/: the top wiring nutrex.spice and one leaf cell a file. The files are hand-written, except
   nutrex_mirror.spice, nutrex_trim.spice and nutrex_rref.spice, which design/gen_arrays.py types
   out.
-- layout/: core.py (gdstk, one function a drawn cell), devices.py (drawing primitives), plot.py.
+- layout/: one gdstk script a drawn cell (ztc.py, rref.py, ota.py, mirror.py, trim.py, bias.py,
+  startup.py, cvg.py), devices.py (drawing primitives), output.py (their command line), plot.py.
 - benches/: plain decks (*.sp), command benches (accuracy.py, trim.py, model.py) and post
   scripts. ramps.sp runs only under `make ramps`, and no row judges it.
 - design/: gmid.py (gm/ID tables), ztc_sizing.py (FBB-ZTC sizing), gen_arrays.py,
