@@ -146,7 +146,7 @@ simulated with the kit's models, junction areas and estimated wire loads.
 - Cause: at ff_hot the pair's W/L of 1 is in strong inversion (g_m/I_D 7, V_DSsat 0.24 V). The sinks worked at V_DS 0.195 V against a V_DSsat of 0.155 V, at 257 nS each, which held the output resistance near 160 MOhm.
 - Fix: the pair at 32/2 um (the same 64 um2, g_m/I_D 14.2 at ff_hot), six tail units, sinks of 2/8 um with vbnc from a 0.42/16 um diode, which leaves them 0.18-0.28 V. f_u is 107 kHz and T0 79 dB at ff_hot, code 63 (note 7, attempt 6). The cascode bias branches run at half a unit, which takes the OTA from 6.0 to 5.6 uA at tt.
 
-## 20. Start-up against the 20 pF gate line: outa at 4 to 7 times its final value (attempts 1 to 3)
+## 20. Start-up against the 25 pF gate line: outa at 4 to 7 times its final value (attempts 1 to 3)
 
 - Run: `signoff sim signoff/nutrex.toml startup --corner tt,ss_cold,ff_hot -j 2 --schematic` with the one-stage OTA, nutrex_cvg and the stage-3 start-up cell.
 - Seen: peak over final 4.30-7.19, 2.51-4.34 and 4.12-6.71, and t_settle 15.1-17.3, 14.2-16.6 and 17.4-20.1 us at tt, ss_cold and ff_hot over codes 0, 32 and 63. The cell armed only once vdd passed about 1.2 V, pulled vg to about 0.2 V, and vcas stayed near vdd until vbn rose.
