@@ -19,8 +19,10 @@ DEVICES = {
     "XMT4": ("pfet_01v8_lvt", 16, 4, "tail", "vbp", "vdd"),
     "XMT5": ("pfet_01v8_lvt", 16, 4, "tail", "vbp", "vdd"),
     "XMT6": ("pfet_01v8_lvt", 16, 4, "tail", "vbp", "vdd"),
-    "XM1": ("pfet_01v8_lvt", 32, 2, "fo", "inn", "tail"),
-    "XM2": ("pfet_01v8_lvt", 32, 2, "fd", "inp", "tail"),
+    "XM1A": ("pfet_01v8_lvt", 16, 2, "fo", "inn", "tail"),
+    "XM1B": ("pfet_01v8_lvt", 16, 2, "fo", "inn", "tail"),
+    "XM2A": ("pfet_01v8_lvt", 16, 2, "fd", "inp", "tail"),
+    "XM2B": ("pfet_01v8_lvt", 16, 2, "fd", "inp", "tail"),
     "XMS1A": ("nfet_01v8", 2, 8, "fo", "vbn", "vss"),
     "XMS1B": ("nfet_01v8", 2, 8, "fo", "vbn", "vss"),
     "XMS1C": ("nfet_01v8", 2, 8, "fo", "vbn", "vss"),
@@ -41,21 +43,21 @@ DEVICES = {
     "XMBP1": ("pfet_01v8_lvt", 1, 8, "vbpc", "vbpc", "vdd"),
 }
 
-# pair dummies: the pair's size, every terminal on tail, so that LVS drops them
+# pair dummies: a half's size, every terminal on tail, so that LVS drops them
 DUMMY = "dummy"
 
 # a row of taps in a band, under the hooks that cross it (li alone, no met1)
 TAP = "tap"
 
 # devices drawn with the drain on the right
-MIRRORED = {"XM2", "XMS1B", "XMS2B", "XMS1D", "XMS2D", "XMN1", "XMN2", "XMP2", "XMP1"}
+MIRRORED = {"XM2A", "XM1B", "XMS1B", "XMS2B", "XMS1D", "XMS2D", "XMN1", "XMN2", "XMP2", "XMP1"}
 
 # blocks from the bottom: guard ring kind, ring net, then bands of met2 buses (nets from the
 # bottom up) and rows of devices with the side of their gate heads
 BLOCKS = (
     ("n", "tail", (
         ("band", ("fo", "fd", "tail")),
-        ("row", "top", "centre", (DUMMY, "XM1", "XM2", DUMMY)),
+        ("row", "top", "centre", (DUMMY, "XM1A", "XM2A", "XM2B", "XM1B", DUMMY)),
         ("band", ("tail", "inp", "inn")),
     )),
     ("p", "vss", (
@@ -130,7 +132,7 @@ def column_tap(cell, kind, x, y0, y1):
 
 
 def size(name):
-    return DEVICES["XM1"] if name == DUMMY else DEVICES[name]
+    return DEVICES["XM1A"] if name == DUMMY else DEVICES[name]
 
 
 def nets(name):
