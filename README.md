@@ -106,7 +106,7 @@ Each drawn cell has its own configuration of kind analog with one row on the blo
 |---|---|---|---|---|---|---|
 | nutrex_ztc | 31.0 × 7.6 | current of a and b against the schematic's devices (%) | ≤ 2 | 2.3e-6 | 1.2e-6 | 1.6e-6 |
 | nutrex_rref | 24.6 × 74.9 | R at −40, 27 and 105 °C against the schematic (%) | ≤ 0.3 | 6.1e-10 | 3.3e-10 | 2.1e-10 |
-| nutrex_ota | 72.6 × 104.8 | open-loop gain (dB) | ≥ 70 | 73.97 | 70.46 | 76.17 |
+| nutrex_ota | 79.8 × 104.8 | open-loop gain (dB) | ≥ 70 | 73.97 | 70.45 | 76.17 |
 | nutrex_mirror | 71.2 × 64.0 | output over reference current against 130/49 (%) | ≤ 1 | 0.323 | 0.793 | 0.211 |
 | nutrex_trim | 30.5 × 29.7 | each bit alone into sa and sb against 2^k units of one typed finger, worst of bits and sides (% of a trim step) | ≤ 10 | 2.18 | 1.34 | 2.35 |
 | nutrex_bias | 53.3 × 45.5 | vbn and vcas against the schematic's devices at the working gate line (%) | ≤ 2 | 1.7e-11 | 2.0e-5 | 1.3e-5 |
@@ -128,9 +128,10 @@ working value: 0.454 at tt, 0.398 at ss_cold and 0.478 at ff_hot
 (`signoff run signoff/nutrex_startup.toml`).
 
 nutrex_ota draws every device as one finger on its own diffusion, so its extracted junction areas
-equal the schematic's. The input pair sits between two dummies of its size with every terminal on
-tail, which LVS drops, and the sinks stand ABBA over BAAB. The out net has 11.8 fF of wiring at
-tt, 1.8 fF of it to vss (`signoff run signoff/nutrex_ota.toml`, extracted). The same run gives
+equal the schematic's. The input pair's four 16/2 µm halves stand in one row as XM1A, XM2A, XM2B,
+XM1B, a common centroid, between two dummies of a half's size with every terminal on tail, which
+LVS drops. The sinks stand ABBA over BAAB. The out net has 11.8 fF of wiring at tt, 4.5 fF of it
+to vdd and 1.8 fF to vss (`signoff run signoff/nutrex_ota.toml`, extracted). The same run gives
 these figures of the OTA bench, and the schematic
 (`signoff sim signoff/nutrex_ota.toml ota --corner C --schematic`) is within 0.01 dB of gain and
 1 degree of phase margin of them.
