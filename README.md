@@ -110,7 +110,7 @@ Each drawn cell has its own configuration of kind analog with one row on the blo
 | nutrex_mirror | 71.2 × 64.0 | output over reference current against 130/49 (%) | ≤ 1 | 0.323 | 0.793 | 0.211 |
 | nutrex_trim | 30.5 × 29.7 | each bit alone into sa and sb against 2^k units of one typed finger, worst of bits and sides (% of a trim step) | ≤ 10 | 2.18 | 1.34 | 2.35 |
 | nutrex_bias | 53.3 × 45.5 | vbn and vcas against the schematic's devices at the working gate line (%) | ≤ 2 | 1.7e-11 | 2.0e-5 | 1.3e-5 |
-| nutrex_startup | 10.5 × 35.8 | current drawn from vg and vbn once released (nA) | ≤ 1 | 0.0019 | 0.0013 | 0.0127 |
+| nutrex_startup | 10.5 × 38.8 | current drawn from vg and vbn once released (nA) | ≤ 1 | 0.0018 | 0.0013 | 0.0083 |
 | nutrex_cvg | 103.2 × 154.4 | C(vg→vdd) against the schematic's five plates (%) | ≤ 2 | 0.308 | 0.275 | 0.347 |
 
 The extracted junction areas of nutrex_ztc equal the schematic's on every device, and the
@@ -124,8 +124,10 @@ fingers in series carry 1.3 to 2.4 % of a step more than half a finger; the othe
 0.0015 nA into vg at ff_hot with every bit off and 0.017 nA with every bit on, against a budget of
 4 nA (`signoff run signoff/nutrex_trim.toml`, extracted). The start-up
 block bench also prints the sense threshold, the copy current at which st switches over its
-working value. The schematic's eleven sink fingers give 0.412 at tt, 0.360 at ss_cold and 0.433
-at ff_hot (`signoff sim signoff/nutrex_startup.toml release --corner C --schematic`).
+working value. The eleven sink fingers give 0.412 at tt, 0.360 at ss_cold and 0.433 at ff_hot,
+and the vcas pull-down draws at most 0.009 nA from vcas once released, at ff_hot
+(`signoff run signoff/nutrex_startup.toml`, extracted, the same as the schematic's
+`signoff sim signoff/nutrex_startup.toml release --corner C --schematic`).
 
 nutrex_ota draws every device as one finger on its own diffusion, so its extracted junction areas
 equal the schematic's. The input pair's four 16/2 µm halves stand in one row as XM1A, XM2A, XM2B,
