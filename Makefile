@@ -77,9 +77,8 @@ tceff-scan: model
 	  --replica 0.80 1.10 0.02 --body 0.72 1.0 0.04
 
 # outside CI: supply ramps of 1 us, 10 us and 1 ms at the three corners, codes 0, 32 and 63
-# The schematics run until the drawn start-up and trim cells match them again; `make ramps
-# RAMPS_VIEW=` runs the extracted cells. doc/startup.md lists a failed run as a miss.
-RAMPS_VIEW ?= --schematic
+# `make ramps RAMPS_VIEW=--schematic` runs the schematics. doc/startup.md lists a failed run as a miss.
+RAMPS_VIEW ?=
 RAMPS := signoff sim signoff/nutrex.toml ramps --corner tt,ss_cold,ff_hot --at tramp=1u,10u,1m \
 	$(RAMPS_VIEW) -j 2 --out build/ramps
 ramps:
