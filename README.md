@@ -3,17 +3,20 @@
 Nutrex is a trimmed bias-current reference hard macro on SKY130 (sky130A, 1.8 V devices): two
 10.0 µA PMOS outputs, with a compliance of 0.2–1.1 V, meant to hold ±4 % total error from −40 to
 105 °C and 1.62 to 1.98 V after one trim at 27 °C. Its core is a forward-body-biased ZTC nfet
-(gate = drain = body, in deep n-well), balanced against a res_high_po resistor by a two-stage
-Miller OTA. A partial replica of the ZTC device's source junction on the resistor's node cancels
-most of that junction's forward current. A cascoded PMOS mirror copies the reference current and
-is trimmed by 6 bits on the reference side, so both outputs scale together.
+(gate = drain = body, in deep n-well), balanced against a res_high_po resistor by a one-stage
+folded-cascode OTA whose output is the gate line vg itself. A partial replica of the ZTC device's
+source junction on the resistor's node cancels most of that junction's forward current. A
+cascoded PMOS mirror copies the reference current and is trimmed by 6 bits on the reference side,
+so both outputs scale together. A 25 pF MIM capacitor from vg to vdd is the loop's dominant pole
+and makes the gate line follow the supply above the loop's crossover, and vcas is bypassed to vdd
+in the same way.
 
 Every leaf cell is drawn: the core (ZTC device with its replica, resistor, OTA, mirror and trim
-arrays) and the bias and start-up blocks, each clean in Magic's and KLayout's DRC and matched by
-LVS, and every locked row is judged with all seven cells extracted. The top cell is wiring with
-estimated wire loads. Every binding locked row is met at the three corners, the model's agreement
-with the transistors included; the two stretch rows are missed. doc/datasheet.md is the
-reference for users of the macro.
+arrays), the gate-line capacitor and the bias and start-up blocks, each clean in Magic's and
+KLayout's DRC and matched by LVS, and every locked row is judged with all eight cells extracted.
+The top cell is wiring with estimated wire loads. Every binding locked row is met at the three
+corners, the model's agreement with the transistors included. doc/datasheet.md is the reference
+for users of the macro.
 
 ## Block diagram
 
@@ -31,6 +34,8 @@ reference for users of the macro.
  in the top cell only            current; pulls vg and vcas low and feeds vbn until that copy
        │              │           passes about 0.4 of its working value
        └──(−) nutrex_ota (+)──┘ ──► vg  (gate line of every PMOS of the mirror and trim)
+                                     │
+                                nutrex_cvg (25 pF MIM from vg to vdd)
 ```
 
 The OTA forces V(b) = V(a). The loop settles where the ZTC device's current with its source
