@@ -30,9 +30,11 @@ the inverters' thresholds are the only decision. Code 32 (trim5 high) is midscal
  ZTC device on a:     └── replica junction on b (gate = source = sr)
  g = d = body, DNW on a          nutrex_bias: vg ─► vcas, vbn (OTA bias, cascodes)
  sources s and sr meet vss       nutrex_startup: senses a cascoded PMOS copy of the branch
- in the top cell only            current; pulls vg low and feeds vbn until that copy passes
-       │              │           half its working value
+ in the top cell only            current; pulls vg and vcas low and feeds vbn until that copy
+       │              │           passes about 0.4 of its working value
        └──(−) nutrex_ota (+)──┘ ──► vg  (gate line of every PMOS of the mirror and trim)
+                                     │
+                                nutrex_cvg (25 pF MIM from vg to vdd)
 ```
 
 The reference is a forward-body-biased nfet at its zero-temperature-coefficient point. Its gate,
@@ -44,7 +46,10 @@ of a share k of the ZTC device's source junction, so the loop settles where
 I_D(V) + (1 − k)·I_J(V) = V/R.
 
 The device's current falls with temperature above its ZTC point while R rises, so the two
-balance. The outputs copy the branch current by W_out/W_ref(c), with W_out = 260 units and
+balance. The OTA is one folded-cascode stage whose output is vg, and a 25 pF MIM capacitor from
+vg to vdd sets the loop's dominant pole. Above the loop's crossover the gate line therefore
+follows the supply, and so does the cascode bias vcas through its own 4 pF to vdd, so that supply
+ripple reaches the outputs only through what little of it the PMOS gates see. The outputs copy the branch current by W_out/W_ref(c), with W_out = 260 units and
 W_ref(c) = 98 + c units. The trim switches units on the reference side only, so the core's
 working point stays where it is and both outputs scale together. A start-up cell pulls vg and
 the cascode bias low until a copy of the branch current passes about 0.4 of its working value.
