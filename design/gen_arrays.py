@@ -23,6 +23,12 @@ REF_CASC = 1               # 5 uA a reference branch
 OUT_CASC = 2               # 10 uA an output
 BITS = 6
 
+# neutralizers, cap_mim_m3_1 from vdd to a and b
+# The supply ripple drives about 30 fF of trim rail on sa and sb to vss, and the loop takes that
+# current for a change in the branch current. Each plate gives the same current back to a or b,
+# so its size follows the rail's capacitance to vss (3.75 um: 30.4 fF).
+NEUTRAL_SIDE = 3.75
+
 # reference resistor, res_high_po in series
 # l = 2 um leaves the heads 29 % of R, so alpha_R is +360 ppm/K (design/ztc_sizing.py)
 SEGMENT_W, SEGMENT_L = 1.0, 2.0
@@ -67,6 +73,10 @@ def mirror() -> str:
         for k in range(n):
             out.append(mos(f"M{name}_{k}", drn, "vcas", src, "vdd", "pfet_01v8", CW, CL,
                            CASCODE_NOTE if k == 0 else ""))
+    out.append("* neutralizers of the sa and sb rails, top plates on a and b")
+    for name, node, rail in (("NA", "a", "sa"), ("NB", "b", "sb")):
+        out.append(f"XC{name} {node} vdd sky130_fd_pr__cap_mim_m3_1 w={NEUTRAL_SIDE:g} "
+                   f"l={NEUTRAL_SIDE:g}   $ 30 fF, as the {rail} rail to vss")
     out.append(".ends nutrex_mirror")
     return "\n".join(out) + "\n"
 
