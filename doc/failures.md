@@ -158,3 +158,10 @@ simulated with the kit's models, junction areas and estimated wire loads.
 - Rerun of attempt 2 with the OTA schematic whose cascodes are at L = 2 um and lvt loads at 16/8 um: peak 1.05-1.49, 1.05-1.43 and 1.00-1.15, t_settle 11.7-12.9, 12.7-13.1 and 10.8-13.9 us at tt, ss_cold and ff_hot (`signoff sim signoff/nutrex.toml startup --corner C --schematic`).
 - Attempt 3: attempt 2 with the vg pull-down at 0.42/12 um. Peak at most 1.18, but t_settle 12.8-13.5, 14.2-15.1 and 12.8-16.1 us.
 - Status: attempt 2 is built. Its pull-down takes the mirror's V_SG 102 to 131 mV past the static release point at codes 0 and 63 (vdd less the release bench's vg_switch_v, against the largest V_SG of the transient about the release), not the 50 mV the plan asks. Attempt 3 still goes 80 to 100 mV past it, so the delay of the sense and the inverter, not the pull-down's size, sets most of it. The release point lies 95 to 104 mV of V_SG short of the working point (switch_lift_mv), so V_SG ends within 48 mV of its working value, which keeps the peak at 1.46 or below.
+
+## 21. TCeff of single mismatch samples above 200 ppm/C
+
+- Run: `signoff sim signoff/nutrex.toml accuracy --corner tt,ss_cold,ff_hot --schematic --samples 5`, with attempt 7 of note 7. The accuracy bench trims every sample at 27 C as production does.
+- Seen: over five samples a corner the error after trim is at most 2.18, 2.97 and 2.99 % at tt, ss_cold and ff_hot, inside the 4 % row, but TCeff reaches 237, 227 and 272 ppm/C, and two samples of five exceed 200 ppm/C at tt and at ff_hot. Without mismatch the same run gives 97.8, 144.1 and 152.3 ppm/C.
+- Cause: not analysed yet. The trim removes each sample's error at 27 C only, so any mismatch that moves the balance point, such as the OTA's offset, the replica's share k or the resistor's heads, reaches the slope of the output.
+- Status: open. The locked accuracy and tceff rows are judged without mismatch, and mismatch is judged by the trim and output_match rows, so no row fails. The stage-3 design was not run this way, so it is not known whether the one-stage loop changed the spread.
