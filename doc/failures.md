@@ -66,6 +66,7 @@ simulated with the kit's models, junction areas and estimated wire loads.
 - Run: the dead-core patch (tests/faults/dead-core.patch) on a copy; the startup bench there, and the accuracy bench there at tt.
 - Seen: ngspice's operating point finds the working state even with the start-up circuit removed (the startup bench's .op currents on the copy: 12.998, 9.809 and 7.936 uA at codes 0, 32 and 63, tt). The accuracy bench starts every sweep from an op, so it measures the live circuit: on the copy at tt it gave the same figures as the product (code 30, 17.02 %, 1400 ppm/C, 0.172 %/V; `signoff sim signoff/nutrex.toml accuracy --corner tt` in the patched copy). The startup bench (t_settle 60 us, never settled) and the supply bench (no idd_ua) do catch the fault.
 - Status: a listed miss (signoff/pending, key dead-core-accuracy). The fault entries aim the patch at startup and supply only.
+- With the one-stage loop the patched copy never starts in either transient. The startup bench gives 60 us at every code and the supply bench prints no idd_ua at tt, ss_cold and ff_hot, while the startup bench's .op still finds the working state at tt and ss_cold (`signoff sim signoff/nutrex.toml startup supply --corner tt,ss_cold,ff_hot --schematic` in the patched copy). The fault dead_core_supply, a listed miss with the two-stage OTA, now fails its row.
 
 ## 9. Start-up beyond 20 us at ff_hot once the core moved
 
