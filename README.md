@@ -86,16 +86,17 @@ schematic):
 
 | quantity | value |
 |---|---|
-| V(a), V(b) | 0.6316 V, 0.6313 V |
-| branch current into a | 4.856 µA |
-| ZTC device drain current I_D | 4.522 µA |
+| V(a), V(b) | 0.6317 V, 0.6316 V |
+| branch current into a | 4.860 µA |
+| ZTC device drain current I_D | 4.524 µA |
 | ZTC source-junction current I_J | 0.335 µA (6.9 % of the branch) |
 | gate line vg, mirror V_SG | 0.678 V, 1.122 V |
 | mirror M1 V_SD / V_DSsat | 0.319 V / 0.210 V |
 | output cascode V_SD / V_DSsat | 0.384 V / 0.141 V |
 | vcas, vbn | 0.330 V, 0.675 V |
-| OTA tail V_SD | 0.565 V |
-| supply current (op) | 15.75 µA |
+| OTA tail V_SD | 0.696 V |
+| start-up sink and sense current | 0.292 µA |
+| supply current (op) | 16.52 µA |
 
 The sizing script (`make sizing`, ideal loop) gives a junction share of 6.9 % at 27 °C and 55 %
 at 105 °C at tt; the replica cancels most of it in the output.
