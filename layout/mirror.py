@@ -1,4 +1,4 @@
-"""nutrex_mirror: common-centroid PMOS mirror with dummies, cascodes in a row above."""
+"""nutrex_mirror: common-centroid PMOS mirror with dummies, cascodes and neutralizing plates above."""
 from __future__ import annotations
 
 import sys
@@ -25,6 +25,13 @@ ROW_PITCH = 13.5
 TRACK_BOTTOM = 10.4
 STRAP_WIDTH = 0.4
 STRAP_PITCH = 0.8
+
+# neutralizing plates of 3.75 um
+PLATE = 3.75
+PLATE_CONTACT = 1.0
+# Keep capm 1.65 um from the centre of the drain line: the drain's met3 pad needs 1.34 um to
+# capm and 1.2 um to the bottom plate (capm.11, capm.2b).
+PLATE_GAP = 1.65
 
 
 def track_centre(bottom, index):
@@ -88,6 +95,30 @@ def finger_row(cell, placement, base):
     return first, last, vias
 
 
+def neutralizer(cell, centre, side, bottom, rail):
+    """One plate beside the a or b drain line at centre, on the far side from the cascodes'
+    centre (side -1 left, +1 right), capm from bottom up: top plate on the drain line through
+    via2 and via3 near its pin, bottom plate down to the met1 vdd rail (y0, y1) below it."""
+    capm = devices.outward(centre, side, PLATE_GAP, PLATE_GAP + PLATE)
+    edge = "right" if side < 0 else "left"
+    _, band = devices.cap_mim_m3_1(cell, capm[0], bottom, PLATE, PLATE, PLATE_CONTACT, edge,
+                                   cover=False)
+
+    # top plate: met4 from the via3 band to a via2 and via3 pad on the drain line
+    level = bottom + 0.6
+    devices.box(cell, "via2", centre - 0.1, level + 0.46, centre + 0.1, level + 0.66)
+    devices.box(cell, "met3", centre - 0.215, level, centre + 0.215, level + 0.74)
+    devices.box(cell, "via3", centre - 0.1, level + 0.1, centre + 0.1, level + 0.3)
+    near = band[2] if side < 0 else band[0]
+    far = centre - side * 0.165
+    devices.box(cell, "met4", near, level, far, level + 0.4)
+
+    # bottom plate: the vdd rail up to met3 and on to the plate
+    column = devices.outward(centre, side, PLATE_GAP + 1.5, PLATE_GAP + 2.5)
+    devices.via_stack(cell, column[0], rail[0], column[1], rail[1], "met1", "met3")
+    devices.box(cell, "met3", column[0], rail[0], column[1], bottom)
+
+
 def draw():
     cell = gdstk.Cell("nutrex_mirror")
     rows = [finger_row(cell, placement, index * ROW_PITCH) for index, placement in enumerate(ROWS)]
@@ -135,6 +166,7 @@ def draw():
     width = sum(devices.mos_span(fingers, 0.5) for fingers, _ in units) + 3 * 1.0
     x = -width / 2
     heads = []
+    drains = {}
     for fingers, nets in units:
         strips, gates = devices.mos(cell, "pfet_01v8", x, base, 4.0, 0.5, fingers, head="top")
         heads += gates
@@ -146,6 +178,7 @@ def draw():
                 devices.via_stack(cell, centre - 0.16, base + 2.8, centre + 0.16, base + 3.9, "met1", "met2")
                 devices.box(cell, "met2", centre - 0.16, base + 2.8, centre + 0.16, base + 6.4)
                 devices.port(cell, "met2", centre - 0.16, base + 5.8, centre + 0.16, base + 6.4, net)
+                drains[net] = centre
         x += devices.mos_span(fingers, 0.5) + 1.0
     devices.box(cell, "met1", heads[0][0], heads[0][1], heads[-1][2], heads[0][3])
     devices.port(cell, "met1", -width / 2 - 0.8, heads[0][1], heads[0][0], heads[0][3], "vcas")
@@ -168,6 +201,10 @@ def draw():
     devices.port(cell, "met2", supply_left[0], -2.0, supply_left[1], -1.4, "vdd")
 
     devices.box(cell, "nwell", left - 0.5, -1.6, right + 0.5, base + 4.8)
+
+    # neutralizing plates of a and b, mirror images above the n-well beside their pins
+    for side, net in ((-1, "a"), (1, "b")):
+        neutralizer(cell, drains[net], side, base + 4.8 + 0.14, (base + 1.5, base + 2.5))
     return cell
 
 
