@@ -112,7 +112,7 @@ Each drawn cell has its own configuration of kind analog with one row on the blo
 | nutrex_ztc | 31.0 × 7.6 | current of a and b against the schematic's devices (%) | ≤ 2 | 2.3e-6 | 1.2e-6 | 1.6e-6 |
 | nutrex_rref | 24.6 × 74.9 | R at −40, 27 and 105 °C against the schematic (%) | ≤ 0.3 | 6.1e-10 | 3.3e-10 | 2.1e-10 |
 | nutrex_ota | 79.8 × 104.8 | open-loop gain (dB) | ≥ 70 | 73.97 | 70.45 | 76.17 |
-| nutrex_mirror | 71.2 × 64.0 | output over reference current against 130/49 (%) | ≤ 1 | 0.323 | 0.793 | 0.211 |
+| nutrex_mirror | 71.2 × 66.5 | output over reference current against 130/49 (%) | ≤ 1 | 0.323 | 0.793 | 0.211 |
 | nutrex_trim | 30.5 × 29.7 | each bit alone into sa and sb against 2^k units of one typed finger, worst of bits and sides (% of a trim step) | ≤ 10 | 2.18 | 1.34 | 2.35 |
 | nutrex_bias | 53.3 × 45.5 | vbn and vcas against the schematic's devices at the working gate line (%) | ≤ 2 | 1.7e-11 | 2.0e-5 | 1.3e-5 |
 | nutrex_startup | 10.5 × 38.8 | current drawn from vg and vbn once released (nA) | ≤ 1 | 0.0018 | 0.0013 | 0.0083 |
@@ -149,6 +149,11 @@ these figures of the OTA bench, and the schematic
 | phase margin at β = 4 (°) | 62.3 | 63.7 | 60.0 |
 | supply current (µA) | 6.12 | 6.57 | 5.73 |
 | offset (mV) | 0.061 | 0.047 | 0.091 |
+
+nutrex_mirror's two neutralizing plates of 3.75 µm, top plates on a and b, sit above the n-well
+on either side of the cascodes as mirror images, each reached by 2 µm of met4 from its drain's pin.
+The a net has 1.22 fF of wiring to vdd and 0.50 fF to vss, and the b net 1.23 fF and 0.51 fF
+(`signoff run signoff/nutrex_mirror.toml`, extracted).
 
 nutrex_bias bypasses vcas to vdd with one 45 µm plate right of its devices. Its vcas wiring
 has 17.6 fF to vdd and 2.9 fF to vss at tt (`signoff run signoff/nutrex_bias.toml`, extracted).

@@ -179,7 +179,7 @@ its run extracted with capacitance.
 | nutrex_ztc | 31.0 × 7.6 |
 | nutrex_rref | 24.6 × 74.9 |
 | nutrex_ota | 79.8 × 104.8 |
-| nutrex_mirror | 71.2 × 64.0 |
+| nutrex_mirror | 71.2 × 66.5 |
 | nutrex_trim | 30.5 × 29.7 |
 | nutrex_bias | 53.3 × 45.5 |
 | nutrex_startup | 10.5 × 38.8 |
@@ -187,7 +187,7 @@ its run extracted with capacitance.
 
 The macro has no floorplan or outline yet.
 
-The outlines of the eight leaf cells add up to 34,700 µm². Nearly half of it is nutrex_cvg's
+The outlines of the eight leaf cells add up to 34,800 µm². Nearly half of it is nutrex_cvg's
 25 pF, and a third of the bias cell is its 4 pF vcas plate. Both capacitors keep their wiring on
 met3 and met4, so they can sit over the PMOS arrays in the top.
 
