@@ -26,7 +26,7 @@ def fingers(cell: str) -> list[dict]:
     """The transistors of a generated array: drain, gate, source, w and l."""
     out = []
     for line in (ROOT / "ip" / f"{cell}.spice").read_text().splitlines():
-        if line.startswith("X"):
+        if line.startswith("X") and "fet" in line.split("$")[0]:
             _name, d, g, s, _body, _model, *params = line.split("$")[0].split()
             kv = dict(p.split("=") for p in params)
             out.append({"d": d, "g": g, "s": s, "w": kv["w"], "l": kv["l"]})
