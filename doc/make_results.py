@@ -29,7 +29,8 @@ LIMITS = {
 EXTRA = {
     "function": ["iout_ua", "iout_c0_ua", "iout_c63_ua"],
     "loop": ["pm_c0_deg", "pm_c32_deg", "pm_c63_deg", "ugf_c0_hz", "ugf_c32_hz", "ugf_c63_hz",
-             "t0_c0_db", "t0_c32_db", "t0_c63_db", "cvg_c63_pf", "vds_ota_tail"],
+             "t0_c0_db", "t0_c32_db", "t0_c63_db", "cb_c0_pf", "fb_c0_hz", "cvg_c63_pf",
+             "vds_ota_tail"],
     "startup": ["t_settle_c0_us", "t_settle_c32_us", "t_settle_c63_us", "peak_ratio_c0",
                 "peak_ratio_c32", "peak_ratio_c63", "iop_c0_ua", "iop_c32_ua", "iop_c63_ua"],
     "supply": ["idd_ua", "outa_avg_ua"],

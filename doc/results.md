@@ -42,6 +42,8 @@ Printed by the benches in the same run, with the same netlists; a bench's figure
 | t0_c0_db | 84.62 | 82.26 | 78.98 |
 | t0_c32_db | 84.36 | 83.01 | 79.03 |
 | t0_c63_db | 84.06 | 82.97 | 78.97 |
+| cb_c0_pf | 0.2173 | 0.2153 | 0.2251 |
+| fb_c0_hz | 7.429e+06 | 4.925e+06 | 1.837e+07 |
 | cvg_c63_pf | 35.04 | 38.31 | 31.83 |
 | vds_ota_tail | 0.6791, 0.696, 0.7084 | 0.2653, 0.2798, 0.2901 | 1.15, 1.17, 1.184 |
 
