@@ -138,7 +138,7 @@ simulated with the kit's models, junction areas and estimated wire loads.
 
 - Run: `signoff sim signoff/nutrex.toml psrr --corner ss_cold --schematic`, attempt 6 of note 7, and scratch decks of the same netlist.
 - Seen: +29.8 dB at ss_cold, against the 30 dB stretch row and the 35 dB target. At 1 MHz vg carries 0.32 % of the ripple as V_SG and vcas 1.7 %.
-- Cause: the drains on sa and sb (mirror fingers, trim units, overlaps) load them to vdd, so a common ripple current enters a and b, 186 nA/V at tt, about 3.8 % of the branch. a and b have unequal impedances, so it shows as V(b) - V(a), and the OTA moves vg to hold the reference current, which spoils the outputs. With the OTA cut off from vg at 1 MHz the gate line carries 0.098 % at tt instead of 0.23 %. The 30 fF of wire to vss costs 4 dB at tt. At ss_cold vcas sits at 0.13 V, so MNC works at the edge of saturation (V_DS 0.128 V against V_DSsat 0.104 V, 2.2 MOhm) against MPC's 650 kOhm, and vcas carries 1.7 % with 4 pF to vdd (3.7 % with 1.8 pF, 0.27 % at tt). With vg and vcas both held to vdd by ideal capacitors the row reads +46 dB at ss_cold.
+- Cause: sa and sb follow vdd through the reference fingers and the trim units, so the ripple drives the rails' capacitance to vss, and a common ripple current enters a and b through the cascodes, 186 nA/V at tt, about 3.8 % of the branch. a and b have unequal impedances, so it shows as V(b) - V(a), and the OTA moves vg to hold the reference current, which spoils the outputs. With the OTA cut off from vg at 1 MHz the gate line carries 0.098 % at tt instead of 0.23 %. The 30 fF of wire to vss costs 4 dB at tt. At ss_cold vcas sits at 0.13 V, so MNC works at the edge of saturation (V_DS 0.128 V against V_DSsat 0.104 V, 2.2 MOhm) against MPC's 650 kOhm, and vcas carries 1.7 % with 4 pF to vdd (3.7 % with 1.8 pF, 0.27 % at tt). With vg and vcas both held to vdd by ideal capacitors the row reads +46 dB at ss_cold.
 - Fix: two plates of 30 fF from vdd to a and to b in nutrex_mirror give the rails' current back to the core (note 7, attempt 7). psrr at ss_cold rises to +39.8 dB, and vg carries 0.061 % of the ripple. The plates cancel only as far as they match the rails' capacitance to vss. Plates of 20 fF against the 30 fF estimate give +35.1 dB at ss_cold, so on the drawn macro they follow the extracted C(sa to vss) and C(sb to vss).
 - Status: the vcas line of 0.3 % stays unmet at ss_cold (1.7 %). Headroom bounds it. At 1.62 V and -40 C the cascodes' V_SG of 1.25 V leaves 0.37 V for the mirror's V_DSsat of 0.20 V and MNC's of 0.105 V, and MPC at L = 10 um already splits the 70 mV left at the best point (43 and 23 mV). A longer MNC of the same W/L carries more current and takes vcas lower still (2/8 um gives 11.5 %). Only a lower cascode V_SG in the mirror would give MNC room. The crossover at ss_cold can't be lowered while f_u at ff_hot, code 63, stays above 100 kHz, since the loop's beta falls about six times from ss_cold to ff_hot.
 
