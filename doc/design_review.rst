@@ -2,7 +2,7 @@ Design review
 =============
 
 The table has one row for each case found in the plan. J, O1–O5, L1–L5 and B1–B5 come from
-its first reading, S1–S4 from its second and R1–R4 from revision 2. Severity is high where the
+its first reading, S1–S4 from its second, R1–R4 from revision 2 and R5–R9 from revision 3. Severity is high where the
 case breaks a locked row or stops the part, medium where it spends a budget or hides a fault from
 a bench, low where it only spends a margin.
 
@@ -28,52 +28,51 @@ outside CI on the schematic.
      - A replica junction on node b, one 0.42/2 µm finger with gate and source on sr and its own
        DNW tied to b, cancels k = 0.309 of the junction current (``make sizing``). The ZTC
        device is three 0.48/2 µm fingers, each with its own source strip (doc/failures.md, note 1).
-     - ``signoff sim signoff/nutrex.toml op --corner tt --schematic`` gives V(a) = 0.6316 V and
-       I_J = 0.335 µA, 6.9 % of the 4.856 µA branch, and ``make sizing`` gives 55 % at 105 °C at
-       tt. accuracy gives 1.618, 1.188 and 2.001 % against 4 %.
+     - ``signoff sim signoff/nutrex.toml op --corner tt --schematic`` gives V(a) = 0.6317 V and
+       I_J = 0.335 µA, 6.9 % of the 4.860 µA branch, and ``make sizing`` gives 55 % at 105 °C at
+       tt. accuracy gives 1.662, 1.171 and 2.045 % against 4 %.
    * - O1
      - The TC balance lies above the ZTC point, so the junction conducts, and the vertical NPN
        is not in the kit's models.
      - high
      - Junction areas on every device, with the replica and the lower balance point of J. The
        NPN's collector is tied to its base (S1).
-     - tceff gives 99.7, 141.9 and 154.8 ppm/°C against 200, which misses the 140 ppm/°C design
+     - tceff gives 97.84, 144.1 and 152.3 ppm/°C against 200, which misses the 140 ppm/°C design
        target at ss_cold and ff_hot and the stretch row tceff_100 at all three (signoff/pending,
        stretch-tceff_100, doc/failures.md note 1). ``make crossings`` gives 276.8 ppm/°C at
        ff_res_high and 219.3 at ff_hot_low_supply, open on signoff/pending (crossing-tceff).
    * - O2
      - A pfet_01v8 input pair has no headroom above V(a) at 1.62 V, ss, −40 °C.
      - high
-     - pfet_01v8_lvt pair of 8/8 µm in moderate inversion and a tail of two units, 1 µA
-       (doc/failures.md, notes 9 and 10).
-     - loop gives the tail V_SD in the closed loop over codes 0, 32 and 63 as 0.558–0.602,
-       0.171–0.204 and 1.00–1.06 V. The res-low crossing is S2.
+     - pfet_01v8_lvt pair of 32/2 µm a side, drawn in halves as a common centroid, on six tail
+       units of 0.45 µA (doc/failures.md, notes 9, 10 and 19).
+     - loop gives the tail V_SD in the closed loop over codes 0, 32 and 63 as 0.679–0.708,
+       0.265–0.290 and 1.15–1.18 V. The res-low crossing is S2.
    * - O3
      - A start-up that senses node a releases before the loop has gain.
      - high
      - The start-up senses a PMOS copy of the branch current on vg through its own cascode on
-       vcas and feeds vbn until that copy passes half its working value (doc/failures.md, note 5).
-     - startup gives the worst t_settle over codes 0, 32 and 63 as 13.53, 12.54 and 18.84 µs
-       against 20 µs. The 15 µs design target is missed at ff_hot, where the schematic gives
-       18.4 µs (doc/failures.md, note 9).
+       vcas and feeds vbn until that copy passes about 0.4 of its working value (doc/failures.md,
+       notes 5 and 20).
+     - startup gives the worst t_settle over codes 0, 32 and 63 as 13.02, 13.16 and 14.19 µs
+       against 20 µs, inside the 15 µs design target.
    * - O4
      - A start-up or supply bench passes a core that never started.
      - medium
      - The start-up bench's final value is the .op of the same netlist, and it reports the stop
        time when that .op is no working core or a code is off the trim law. The supply bench
        prints idd_ua only while outa is within 7.5–12.5 µA.
-     - The fault dead_core_startup fails startup at ff_hot, where the .op finds the zero state,
-       while at tt and ss_cold the dead core still starts in the transient (12.8 and 18.6 µs).
-       dead_core_supply is a listed miss on signoff/pending, and ztc_body_to_source fails the
-       LVS of ``signoff run signoff/nutrex_ztc.toml``.
+     - The fault dead_core_startup fails startup with 60 µs, the stop time, at every corner, and
+       dead_core_supply fails supply_current, which prints no idd_ua at tt. ztc_body_to_source
+       fails the LVS of ``signoff run signoff/nutrex_ztc.toml``.
    * - O5
      - Mirror matching at gm/ID ≈ 10 makes the gate line 15–18 pF against 8 pF.
      - medium
      - Mirror fingers are pfet_01v8 0.42/10 µm at gm/ID 7.9, and one finger is two trim units
        (S3).
-     - loop gives the gate line at code 63 as 9.811, 10.08 and 9.447 pF against the 10 pF
-       budget, 0.8 % over at ss_cold. output_match gives 0.2983 % σ at tt over 50 samples,
-       against 0.5 %.
+     - loop gives the gate line at code 63 as 35.04, 38.31 and 31.83 pF, nutrex_cvg's five
+       plates (25 pF at tt, with the cap corner at ss_cold and ff_hot) included. output_match
+       gives 0.2957 % σ at tt over 50 samples, against 0.5 %.
    * - L1
      - The junction is worst at ss, res low, 1.98 V, 105 °C, outside the locked corners.
      - high
@@ -87,8 +86,8 @@ outside CI on the schematic.
      - high
      - The resistor is sized for an untrimmed output below 10 µA at tt, and nutrex.trim raises
        outside 0…63 instead of clamping.
-     - function gives 9.709–9.715 µA at code 32 at tt, 11.93–14.34 µA at code 0 and
-       7.34–8.746 µA at code 63, and accuracy trims to codes 28, 20 and 43. Open at ss with res
+     - function gives 9.716–9.722 µA at code 32 at tt, 11.93–14.37 µA at code 0 and
+       7.343–8.763 µA at code 63, and accuracy trims to codes 28, 20 and 43. Open at ss with res
        low, where ``make crossings`` reads 12.835 µA, which needs code 69 (signoff/pending,
        crossing-ss-res-low, doc/failures.md note 13).
    * - L3
@@ -102,9 +101,8 @@ outside CI on the schematic.
      - Code 0 or 63 hides an instability or a failed start-up that code 32 does not show.
      - medium
      - loop, startup and function run codes 0, 32 and 63 and print the worst.
-     - loop is worst at code 63, with 72.24°, 59.88° and 92.45° against 55°, and 0.1° under the 60°
-       design target at ss_cold. startup is worst at code 63 at tt and ff_hot and at code 0 at ss_cold (O3,
-       doc/results.md).
+     - loop is worst at code 0 at tt and ss_cold and at code 63 at ff_hot, with 77.74°, 73.21°
+       and 83.34° against 55°. startup is worst at code 63 at every corner (O3, doc/results.md).
    * - L5
      - A model fitted at 27 °C alone, or on α1 alone, misses the sweep's ends by more than 1 %.
      - medium
@@ -112,9 +110,9 @@ outside CI on the schematic.
        without TC, the ZTC cell's I_D + I_J and the replica's k·I_J over V at every 1 °C from
        −40 to 105 °C, the OTA's offset and the mirror's ratios every 5 °C, each from block runs
        of the model bench at the same corner with the core extracted.
-     - model_agreement gives 0.0018, 0.0016 and 0.0031 % against 1 %. The fault replica_on_a
-       (the replica wired to a in the top cell, which no block bench sees) moves it to 24.5 %
-       at tt. tests/test_model.py checks the loop, the resistor law and the agreement measure
+     - model_agreement gives 0.0009, 0.0009 and 0.0008 % against 1 %. The fault replica_on_a
+       (the replica wired to a in the top cell, which no block bench sees) moves it to 24.8,
+       29.2 and 20.6 %. tests/test_model.py checks the loop, the resistor law and the agreement measure
        on known answers.
    * - B1
      - The junction's 0.3 % budget line needs V_BS far below the balance.
@@ -128,7 +126,7 @@ outside CI on the schematic.
      - The output stack has 0.52 V at 1.62 V with the outputs at 1.1 V.
      - medium
      - Mirror gm/ID 7.9 and cascodes pfet_01v8 4/0.5 µm per 5 µA.
-     - function at ss_cold gives 9.042–9.062 µA with the outputs at 0.2 and 1.1 V, within
+     - function at ss_cold gives 9.045–9.066 µA with the outputs at 0.2 and 1.1 V, within
        function_corners. The op run of J gives the output cascode V_SD as 0.384 V against a
        V_DSsat of 0.141 V.
    * - B3
@@ -142,14 +140,14 @@ outside CI on the schematic.
      - Unit mismatch and the V_GS shift with code make the trim law itself err.
      - medium
      - One trim unit is half a mirror finger of the same size, the LSB two fingers in series.
-     - trim over 30 samples gives 0.851, 0.756 and 0.683 % against 1 %, with the trim arrays
-       drawn. With them as schematics it gave 0.489, 0.599 and 0.48 %.
+     - trim over 30 samples gives 0.519, 0.616 and 0.444 % against 1 %.
    * - B5
      - A two-stage OTA with an lvt input and ≥ 75 µS of second-stage g_m does not fit 4 µA.
      - low
-     - OTA allowance 5 µA.
-     - ``signoff sim signoff/nutrex.toml ota --corner tt --schematic`` gives the OTA's supply current as 5.25 µA, over
-       that allowance. supply gives 15.75 µA in total at tt, against 30 µA.
+     - OTA allowance 6 µA. The one-stage OTA of revision 3 has no second stage.
+     - ``signoff run signoff/nutrex_ota.toml`` gives the OTA bench's supply current as 6.12 µA at
+       tt with the bench's own 0.5 µA into vbn, against 0.45 µA in place. supply gives 16.52 µA
+       in total at tt, against 30 µA and the 20 µA target.
    * - S1
      - With the deep n-well at vdd, the n+ source, the p-well and the DNW form an NPN that is
        forward biased at 105 °C, and no kit model has it.
@@ -212,9 +210,60 @@ outside CI on the schematic.
        cell says so.
      - LVS of nutrex_ztc, as S1.
 
-Two open items fall outside the cases above. The stretch row psrr_1mhz is missed with
-−17.51, −17.05 and −15.73 dB against 30 dB (signoff/pending, stretch-psrr_1mhz,
-doc/failures.md notes 7 and 10). The mirror's LVS merges parallel fingers and holds their
-width within 1 %, so it misses the layout fault mirror_centroid_slip. That item is a ``tool:``
-row on signoff/pending, and the mirror_ratio row of ``signoff run signoff/nutrex_mirror.toml``
-catches the slip (doc/failures.md, note 12).
+   * - R5
+     - An OTA sized for f_u ≥ 150 kHz at ff_hot, code 63, crosses over near node b's pole at
+       ss_cold, code 0, where β is about six times higher and the gate line lighter.
+     - medium
+     - Two bounds in place of a window, f_u ≥ 100 kHz at ff_hot, code 63, and f_u ≤ f_b/3 at
+       ss_cold, code 0, with C_b ≤ 0.55 pF. The pair is 32/2 µm a side on a 2.8 µA tail, and
+       nutrex_cvg's 25 pF sets the dominant pole (doc/failures.md, notes 7 and 19).
+     - loop gives f_u over codes 0, 32 and 63 as 262–341, 366–499 and 106–134 kHz, 105.6 kHz at
+       ff_hot, code 63. At ss_cold, code 0, its node-b probe gives C_b = 0.215 pF and
+       f_b = 4.93 MHz, so f_u is 0.10 f_b. The phase margin is 73.21° at least.
+   * - R6
+     - The trim switches leak 20 nA into vg at ff_hot, which a one-stage OTA carries as an
+       input error of about 0.7 mV.
+     - medium
+     - Trim switches and pull-ups at L = 0.5 µm, leakage into vg ≤ 4 nA at ff_hot at every code.
+     - ``signoff run signoff/nutrex_trim.toml`` gives 0.0015 nA into vg at code 0 and 0.017 nA at
+       code 63 at ff_hot, and ``signoff run signoff/nutrex_startup.toml`` 0.0083 nA from vg and
+       vbn once released. accuracy at ff_hot gives 2.045 % and 152.3 ppm/°C.
+   * - R7
+     - While armed, the kick takes vg low through C_vg before vcas falls, so outa peaks at
+       several times its final value when the cascodes open.
+     - medium
+     - The kick pulls vcas down too, through a 0.42/1 µm pull-down beside the 0.42/4 µm one on
+       vg. The startup bench prints the peak of outa over its final value, and ``make ramps``
+       runs 1 µs, 10 µs and 1 ms supply ramps (doc/failures.md, note 20).
+     - startup gives the peak over final as at most 1.528, 1.462 and 1.173. ``make ramps``
+       results are in doc/startup.md. Open: the pull takes V_SG 102 to 131 mV past its release
+       point on the schematic, not the 50 mV asked, since the delay of the sense and the
+       inverter sets most of it.
+   * - R8
+     - Once the top is drawn, the OTA's output and vg are one net, so the loop bench's copy of
+       the top must carry nutrex_cvg and the drawn top's own capacitance of vg, a and b.
+     - medium
+     - The copy carries nutrex_cvg and the top's wire estimates of 120 fF from vg to vdd and
+       30 fF from vg to vss, and tests/test_wiring.py fails when its instances or loads differ
+       from ip/nutrex.spice. Open: the top is not drawn yet, so no extracted capacitance exists
+       to compare with.
+     - tests/test_wiring.py and loop at three corners (R5).
+   * - R9
+     - An OTA with T0 of 40 dB lets a supply step move vg against its output resistance, about
+       4 %/V at the output.
+     - low
+     - g_m·R_dn·β ≥ 1,600 (64 dB) at every corner and code, at the in-situ vg, which the loop's
+       T0 shows.
+     - loop gives T0 over codes 0, 32 and 63 as 84.06–84.62, 82.26–83.01 and 78.97–79.03 dB.
+       supply_sensitivity gives 0.192, 0.400 and 0.119 %/V against 1 %/V, and
+       ``signoff sim signoff/nutrex.toml supply --corner tt,ss_cold,ff_hot`` gives 16.52, 15.80
+       and 18.61 µA.
+
+Four open items fall outside the cases above. The mirror's LVS merges parallel fingers and
+holds their width within 1 %, so it misses the layout fault mirror_centroid_slip. That item is a
+``tool:`` row on signoff/pending, and the mirror_ratio row of
+``signoff run signoff/nutrex_mirror.toml`` catches the slip (doc/failures.md, note 12). vcas
+carries 1.7 % of the supply ripple at 1 MHz at ss_cold against its 0.3 % line, a bound of the
+headroom at 1.62 V (note 18). The plates on a and b are sized to the estimated 30 fF of the trim
+rails to vss (note 7, attempt 7). Single mismatch samples of the accuracy bench reach 272 ppm/°C
+(note 21), though no row judges them.
