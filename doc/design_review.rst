@@ -235,8 +235,9 @@ outside CI on the schematic.
      - The kick pulls vcas down too, through a 0.42/1 µm pull-down beside the 0.42/4 µm one on
        vg. The startup bench prints the peak of outa over its final value, and ``make ramps``
        runs 1 µs, 10 µs and 1 ms supply ramps (doc/failures.md, note 20).
-     - startup gives the peak over final as at most 1.528, 1.462 and 1.173. ``make ramps``
-       results are in doc/startup.md. Open: the pull takes V_SG 102 to 131 mV past its release
+     - startup gives the peak over final as at most 1.528, 1.462 and 1.173. ``make ramps`` on
+       the extracted cells meets peak ≤ 2 and t_settle ≤ 15 µs in all 27 cases, with peaks of at
+       most 1.646 (doc/startup.md). Open: the pull takes V_SG 102 to 131 mV past its release
        point on the schematic, not the 50 mV asked, since the delay of the sense and the
        inverter sets most of it.
    * - R8
