@@ -151,6 +151,23 @@ nearest 10.0 µA, so the error left is at most half a step, 0.51 % at code 0. Re
 to 12.423 µA can be trimmed, and any other reading is refused. doc/trim.md has the law, the
 command and its errors.
 
+## Start-up
+
+The macro starts by itself on a supply ramp. While a copy of the branch current stays under
+about 0.4 of its working value, the start-up cell pulls vg and vcas low and feeds the OTA's bias,
+and once released it draws 0.29 µA at tt
+(`signoff sim signoff/nutrex.toml op --corner tt --schematic`). On a 10 µs ramp outa settles within 1 % in 14.2 µs at worst,
+with a peak of 1.53 times its final value (startup in the table above). Ramps of 1 µs and 1 ms
+at the three corners and codes 0, 32 and 63 keep the peak within 1.65 times the final value
+(doc/startup.md, `make ramps`, extracted cells).
+
+## Supply rejection
+
+A 25 pF capacitor from vg to vdd makes the gate line follow the supply above the loop's
+crossover, and vcas follows it through 4 pF. Ripple at 1 MHz reaches the outputs 42.4 dB down at
+ss_cold, the worst corner (psrr_1mhz in the table above), and 76 to 80 dB down at 10 Hz
+(doc/results.md).
+
 ## Noise
 
 The output noise is an estimate from ngspice .noise of the whole macro at code 32, outa at
@@ -201,7 +218,6 @@ each. The stretch rows' figures are in the results table above.
 | item | best attempt, not adopted | against |
 |---|---|---|
 | stretch row tceff | 143 ppm/°C worst of the three corners, from the model with the resistor's body share 0.95 times | 100 ppm/°C |
-| stretch row psrr_1mhz | +17.9, +8.9 and +20.4 dB with a gate-line driver, at 27 µA of supply current | 30 dB |
 
 Two crossings of the specification's ranges, run outside CI on the schematic
 (doc/crossings.md), are listed as well. At ss with res low the reading is 12.84 µA, which needs
