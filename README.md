@@ -212,5 +212,5 @@ patch, numpy, pytest, gdstk, matplotlib) and calls `make` and `make test`.
 - crossings/: crossings.toml, the configuration of `make crossings`.
 - tests/: test_*.py, cases/, faults/*.patch (deliberate test bugs applied to copies).
 - doc/: datasheet.md, trim.md, results.md, crossings.md, sweeps.md, noise.md, mismatch.md,
-  startup.md, failures.md, design_review.rst (the review table), img/, and the scripts that generate the
-  tables, records and plots (make_*.py).
+  startup.md, failures.md, design_review.rst (the review table), img/, and the scripts that
+  generate the tables, records and plots (make_*.py, with run_folder.py for their shared checks).
