@@ -39,8 +39,8 @@ outside CI on the schematic.
        NPN's collector is tied to its base (S1).
      - tceff gives 97.84, 144.1 and 152.3 ppm/°C against 200, which misses the 140 ppm/°C design
        target at ss_cold and ff_hot and the stretch row tceff_100 at all three (signoff/pending,
-       stretch-tceff_100, doc/failures.md note 1). ``make crossings`` gives 276.8 ppm/°C at
-       ff_res_high and 219.3 at ff_hot_low_supply, open on signoff/pending (crossing-tceff).
+       stretch-tceff_100, doc/failures.md note 1). ``make crossings`` gives 273.8 ppm/°C at
+       ff_res_high and 216.4 at ff_hot_low_supply, open on signoff/pending (crossing-tceff).
    * - O2
      - A pfet_01v8 input pair has no headroom above V(a) at 1.62 V, ss, −40 °C.
      - high
@@ -77,8 +77,8 @@ outside CI on the schematic.
      - The junction is worst at ss, res low, 1.98 V, 105 °C, outside the locked corners.
      - high
      - That crossing is ss_res_low_hot in ``make crossings``.
-     - Open. ``make crossings`` gives a source-junction current of 4.232 µA against a drain
-       current of 1.985 µA there, and accuracy has no figure, since the reading is not
+     - Open. ``make crossings`` gives a source-junction current of 4.247 µA against a drain
+       current of 1.988 µA there, and accuracy has no figure, since the reading is not
        trimmable (L2).
    * - L2
      - The res corner reaches the output multiplied by g_m R/(g_m R − 1) and can leave the trim
@@ -88,7 +88,7 @@ outside CI on the schematic.
        outside 0…63 instead of clamping.
      - function gives 9.716–9.722 µA at code 32 at tt, 11.93–14.37 µA at code 0 and
        7.343–8.763 µA at code 63, and accuracy trims to codes 28, 20 and 43. Open at ss with res
-       low, where ``make crossings`` reads 12.835 µA, which needs code 69 (signoff/pending,
+       low, where ``make crossings`` reads 12.852 µA, which needs code 69 (signoff/pending,
        crossing-ss-res-low, doc/failures.md note 13).
    * - L3
      - A .dc temperature sweep can follow the zero-current state.
@@ -162,8 +162,8 @@ outside CI on the schematic.
      - medium
      - That crossing is ss_res_low_cold in ``make crossings``, with the ota, loop and trimmed
        accuracy benches.
-     - ``make crossings`` gives the tail V_SD there as 0.1035 V against 0.1 V and an open-loop
-       gain of 79.44 dB. Open, since the untrimmed output is 12.55–12.59 µA, over 12.5 µA, and
+     - ``make crossings`` gives the tail V_SD there as 0.214 V against 0.1 V and an open-loop
+       gain of 70.45 dB. Open, since the untrimmed output is 12.56–12.60 µA, over 12.5 µA, and
        startup reports the 60 µs stop time (L2).
    * - S3
      - One mirror finger per trim unit makes the gate line three times its budget.

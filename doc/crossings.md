@@ -20,55 +20,55 @@ The rows repeat the limits of the locked rows, with three more. open_loop_gain i
 
 ## Results
 
-From `make crossings` (`signoff run crossings/crossings.toml`) on schematic netlists, finished 2026-12-25 00:30 UTC, verdict SIGNOFF FAIL. A figure is the worst value at that crossing, or the range for a row with both limits. Where a bench stopped at some crossing, signoff records no value of that row at all, so the figures of the crossings where it ran are read from the bench's log and marked (bench log).
+From `make crossings` (`signoff run crossings/crossings.toml`) on schematic netlists, finished 2026-12-25 10:45 UTC, verdict SIGNOFF FAIL. A figure is the worst value at that crossing, or the range for a row with both limits. Where a bench stopped at some crossing, signoff records no value of that row at all, so the figures of the crossings where it ran are read from the bench's log and marked (bench log).
 
 | row | crossing | limit | figure | result |
 |---|---|---|---|---|
-| function_corners | ss_res_low_hot | 7.5–12.5 µA | 12.43 µA | met |
-| function_corners | ss_res_low_cold | 7.5–12.5 µA | 12.55–12.59 µA | missed |
-| function_corners | ff_res_high | 7.5–12.5 µA | 7.767–7.772 µA | met |
-| function_corners | ff_hot_low_supply | 7.5–12.5 µA | 8.993–8.999 µA | met |
+| function_corners | ss_res_low_hot | 7.5–12.5 µA | 12.47 µA | met |
+| function_corners | ss_res_low_cold | 7.5–12.5 µA | 12.56–12.6 µA | missed |
+| function_corners | ff_res_high | 7.5–12.5 µA | 7.771–7.776 µA | met |
+| function_corners | ff_hot_low_supply | 7.5–12.5 µA | 9.011–9.016 µA | met |
 | function_corners | ss_cold_high_supply | 7.5–12.5 µA | 10.49–10.5 µA | met |
 | accuracy | ss_res_low_hot | ≤ 4 % | none | no figure |
 | accuracy | ss_res_low_cold | ≤ 4 % | none | no figure |
-| accuracy | ff_res_high | ≤ 4 % | 3.34 % | met (bench log) |
-| accuracy | ff_hot_low_supply | ≤ 4 % | 3.069 % | met (bench log) |
-| accuracy | ss_cold_high_supply | ≤ 4 % | 2.014 % | met (bench log) |
+| accuracy | ff_res_high | ≤ 4 % | 3.381 % | met (bench log) |
+| accuracy | ff_hot_low_supply | ≤ 4 % | 3.109 % | met (bench log) |
+| accuracy | ss_cold_high_supply | ≤ 4 % | 1.736 % | met (bench log) |
 | tceff | ss_res_low_hot | ≤ 200 ppm/°C | none | no figure |
 | tceff | ss_res_low_cold | ≤ 200 ppm/°C | none | no figure |
-| tceff | ff_res_high | ≤ 200 ppm/°C | 276.8 ppm/°C | missed (bench log) |
-| tceff | ff_hot_low_supply | ≤ 200 ppm/°C | 219.3 ppm/°C | missed (bench log) |
-| tceff | ss_cold_high_supply | ≤ 200 ppm/°C | 188.1 ppm/°C | met (bench log) |
+| tceff | ff_res_high | ≤ 200 ppm/°C | 273.8 ppm/°C | missed (bench log) |
+| tceff | ff_hot_low_supply | ≤ 200 ppm/°C | 216.4 ppm/°C | missed (bench log) |
+| tceff | ss_cold_high_supply | ≤ 200 ppm/°C | 181.8 ppm/°C | met (bench log) |
 | supply_sensitivity | ss_res_low_hot | ≤ 1 %/V | none | no figure |
 | supply_sensitivity | ss_res_low_cold | ≤ 1 %/V | none | no figure |
-| supply_sensitivity | ff_res_high | ≤ 1 %/V | 0.2895 %/V | met (bench log) |
-| supply_sensitivity | ff_hot_low_supply | ≤ 1 %/V | 0.206 %/V | met (bench log) |
-| supply_sensitivity | ss_cold_high_supply | ≤ 1 %/V | 0.2512 %/V | met (bench log) |
-| phase_margin | ss_res_low_hot | ≥ 55 deg | 95.7 deg | met |
-| phase_margin | ss_res_low_cold | ≥ 55 deg | 57.35 deg | met |
-| phase_margin | ff_res_high | ≥ 55 deg | 66.39 deg | met |
-| phase_margin | ff_hot_low_supply | ≥ 55 deg | 93.6 deg | met |
-| phase_margin | ss_cold_high_supply | ≥ 55 deg | 57.38 deg | met |
-| startup | ss_res_low_hot | ≤ 20 µs | 19.94 µs | met |
+| supply_sensitivity | ff_res_high | ≤ 1 %/V | 0.282 %/V | met (bench log) |
+| supply_sensitivity | ff_hot_low_supply | ≤ 1 %/V | 0.1987 %/V | met (bench log) |
+| supply_sensitivity | ss_cold_high_supply | ≤ 1 %/V | 0.232 %/V | met (bench log) |
+| phase_margin | ss_res_low_hot | ≥ 55 deg | 86.2 deg | met |
+| phase_margin | ss_res_low_cold | ≥ 55 deg | 73.84 deg | met |
+| phase_margin | ff_res_high | ≥ 55 deg | 75.1 deg | met |
+| phase_margin | ff_hot_low_supply | ≥ 55 deg | 84 deg | met |
+| phase_margin | ss_cold_high_supply | ≥ 55 deg | 73.71 deg | met |
+| startup | ss_res_low_hot | ≤ 20 µs | 15.89 µs | met |
 | startup | ss_res_low_cold | ≤ 20 µs | 60 µs | missed |
-| startup | ff_res_high | ≤ 20 µs | 13.2 µs | met |
-| startup | ff_hot_low_supply | ≤ 20 µs | 18.36 µs | met |
-| startup | ss_cold_high_supply | ≤ 20 µs | 11.38 µs | met |
-| ota_tail_headroom | ss_res_low_hot | ≥ 0.1 V | 0.7914 V | met |
-| ota_tail_headroom | ss_res_low_cold | ≥ 0.1 V | 0.1035 V | met |
-| ota_tail_headroom | ff_res_high | ≥ 0.1 V | 0.6786 V | met |
-| ota_tail_headroom | ff_hot_low_supply | ≥ 0.1 V | 0.6525 V | met |
-| ota_tail_headroom | ss_cold_high_supply | ≥ 0.1 V | 0.4882 V | met |
-| open_loop_gain | ss_res_low_hot | ≥ 70 dB | 79.54 dB | met |
-| open_loop_gain | ss_res_low_cold | ≥ 70 dB | 79.44 dB | met |
-| open_loop_gain | ff_res_high | ≥ 70 dB | 78.9 dB | met |
-| open_loop_gain | ff_hot_low_supply | ≥ 70 dB | 78.1 dB | met |
-| open_loop_gain | ss_cold_high_supply | ≥ 70 dB | 79.89 dB | met |
-| startup_leakage | ss_res_low_hot | ≤ 5 nA | 0.003472 nA | met |
-| startup_leakage | ss_res_low_cold | ≤ 5 nA | 1.441e-07 nA | met |
-| startup_leakage | ff_res_high | ≤ 5 nA | 0.0001344 nA | met |
-| startup_leakage | ff_hot_low_supply | ≤ 5 nA | 0.006848 nA | met |
-| startup_leakage | ss_cold_high_supply | ≤ 5 nA | 1.648e-07 nA | met |
+| startup | ff_res_high | ≤ 20 µs | 13.16 µs | met |
+| startup | ff_hot_low_supply | ≤ 20 µs | 15.87 µs | met |
+| startup | ss_cold_high_supply | ≤ 20 µs | 11.18 µs | met |
+| ota_tail_headroom | ss_res_low_hot | ≥ 0.1 V | 0.9549 V | met |
+| ota_tail_headroom | ss_res_low_cold | ≥ 0.1 V | 0.214 V | met |
+| ota_tail_headroom | ff_res_high | ≥ 0.1 V | 0.8178 V | met |
+| ota_tail_headroom | ff_hot_low_supply | ≥ 0.1 V | 0.816 V | met |
+| ota_tail_headroom | ss_cold_high_supply | ≥ 0.1 V | 0.6011 V | met |
+| open_loop_gain | ss_res_low_hot | ≥ 70 dB | 75.48 dB | met |
+| open_loop_gain | ss_res_low_cold | ≥ 70 dB | 70.45 dB | met |
+| open_loop_gain | ff_res_high | ≥ 70 dB | 74.34 dB | met |
+| open_loop_gain | ff_hot_low_supply | ≥ 70 dB | 74.17 dB | met |
+| open_loop_gain | ss_cold_high_supply | ≥ 70 dB | 72.64 dB | met |
+| startup_leakage | ss_res_low_hot | ≤ 5 nA | 0.001102 nA | met |
+| startup_leakage | ss_res_low_cold | ≤ 5 nA | 4.243e-08 nA | met |
+| startup_leakage | ff_res_high | ≤ 5 nA | 5.494e-05 nA | met |
+| startup_leakage | ff_hot_low_supply | ≤ 5 nA | 0.002755 nA | met |
+| startup_leakage | ss_cold_high_supply | ≤ 5 nA | 4.772e-08 nA | met |
 
 ## Runs that printed no figure
 
@@ -76,8 +76,8 @@ A bench that stops prints no figure, and its rows miss. The table gives the last
 
 | bench | crossing | log line |
 |---|---|---|
-| accuracy | ss_res_low_hot | `accuracy: reading 12.835 uA needs code 69 (ideal 68.86), outside 0..63: not trimmable` |
-| accuracy | ss_res_low_cold | `accuracy: reading 12.835 uA needs code 69 (ideal 68.86), outside 0..63: not trimmable` |
+| accuracy | ss_res_low_hot | `accuracy: reading 12.8523 uA needs code 69 (ideal 69.08), outside 0..63: not trimmable` |
+| accuracy | ss_res_low_cold | `accuracy: reading 12.8523 uA needs code 69 (ideal 69.08), outside 0..63: not trimmable` |
 
 ## Figures behind the rows
 
@@ -85,10 +85,10 @@ Printed by the same run at each crossing's own supply and temperature, except th
 
 | figure | ss_res_low_hot | ss_res_low_cold | ff_res_high | ff_hot_low_supply | ss_cold_high_supply |
 |---|---|---|---|---|---|
-| outa at 27 °C, 1.8 V, code 32 (µA) | none | none | 7.77 | 9.018 | 10.58 |
+| outa at 27 °C, 1.8 V, code 32 (µA) | none | none | 7.774 | 9.023 | 10.6 |
 | trim code | none | none | 3 | 19 | 40 |
-| outa at code 0 (µA) | 16.48 | 16.44–16.54 | 10.29 | 11.91–11.92 | 13.89–13.9 |
-| outa at code 63 (µA) | 10.05 | 10.19–10.21 | 6.286–6.291 | 7.273–7.277 | 8.498–8.51 |
-| V(a) at code 32 (V) | 0.5752 | 0.695 | 0.5877 | 0.5423 | 0.6754 |
-| ZTC drain current (µA) | 1.985 | 6.266 | 3.795 | 2.555 | 5.237 |
-| ZTC source junction current (µA) | 4.232 | 0.02148 | 0.09017 | 1.944 | 0.01015 |
+| outa at code 0 (µA) | 16.53–16.54 | 16.45–16.55 | 10.3 | 11.94–11.95 | 13.9–13.91 |
+| outa at code 63 (µA) | 10.07–10.08 | 10.19–10.22 | 6.289–6.294 | 7.286–7.29 | 8.501–8.513 |
+| V(a) at code 32 (V) | 0.5754 | 0.695 | 0.5877 | 0.5424 | 0.6755 |
+| ZTC drain current (µA) | 1.988 | 6.269 | 3.797 | 2.558 | 5.239 |
+| ZTC source junction current (µA) | 4.247 | 0.02153 | 0.09029 | 1.949 | 0.01017 |

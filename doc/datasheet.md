@@ -181,9 +181,9 @@ corners (`make noise`).
 The specification judges mismatch on the whole macro by two rows, trim (30 samples a corner) and
 output_match (50 samples at tt), both in the table above. The model adds the blocks' own spread
 (doc/mismatch.md, `make mismatch`). Combined by the model's sensitivities, 30 samples of each
-extracted block give outa an untrimmed sigma of 0.99 % at tt and 27 °C, mostly from the OTA's
-offset, which the trim removes at 27 °C. The mirror block alone gives outa against outb 0.22 %
-sigma.
+extracted block give outa an untrimmed sigma of 0.97 % at tt and 27 °C, a third of it from the
+OTA's offset (2.07 mV sigma), which the trim removes at 27 °C. The mirror block alone gives outa
+against outb 0.28 % sigma.
 
 ## Layout
 
@@ -220,6 +220,6 @@ each. The stretch rows' figures are in the results table above.
 | stretch row tceff | 143 ppm/°C worst of the three corners, from the model with the resistor's body share 0.95 times | 100 ppm/°C |
 
 Two crossings of the specification's ranges, run outside CI on the schematic
-(doc/crossings.md), are listed as well. At ss with res low the reading is 12.84 µA, which needs
-code 69, beyond the trim range. At ff with res high TCeff is 276.8 ppm/°C, and at ff, 1.62 V and
-105 °C it is 219.3 ppm/°C, against 200.
+(doc/crossings.md), are listed as well. At ss with res low the reading is 12.85 µA, which needs
+code 69, beyond the trim range. At ff with res high TCeff is 273.8 ppm/°C, and at ff, 1.62 V and
+105 °C it is 216.4 ppm/°C, against 200.

@@ -104,6 +104,7 @@ simulated with the kit's models, junction areas and estimated wire loads.
 - Cause: the res corner reaches the output multiplied by g_m R/(g_m R - 1). The spread between this crossing and ff with res high (7.77 uA) is 1.65:1, wider than the trim range (1.64:1), so no centring of the range holds both.
 - Analysis: with the reading taken at code 32, the code for a reading I is c* = (W0 + 32)·I/(10 uA) − W0, whatever W_out. Holding 7.77 and 12.84 uA with two codes to spare at each end needs (W0 + 61)/(W0 + 2) ≥ 1.653, so W0 ≤ 88 units. The step at code 0 is then 1.14 % and the quantisation 0.57 %, over its 0.51 % budget line, and the mirror's reference and output arrays change size.
 - Status: listed on signoff/pending. The trim range stays at W0 = 98, which holds the locked corners with codes 20 to 43.
+- Rerun with the one-stage loop (`make crossings`, schematic): the untrimmed output is 12.47-12.60 uA, and the reading of 12.85 uA still needs code 69.
 
 ## 14. Model bench: the mirror block's operating point failed
 
@@ -126,6 +127,7 @@ simulated with the kit's models, junction areas and estimated wire loads.
 - Cause: as note 1, the output's slope follows the process and res corners through the working point, and at ff with res high the junction's share is least (2.4 % at 27 C), so the replica overcancels.
 - Attempt 1: the built design (k = 0.306, heads at 29 % of R). Attempt 2: the body's share 0.95 times, the best point for the locked corners in note 1, gives 262.0 ppm/C at ff with res high and 205.2 at ff, 1.62 V and 105 C. Attempt 3: the scan of k from 0.80 to 1.10 times and of the body's share of R from 0.72 to 1.0 times. 0.72 is the share of segments of w = 0.35, l = 0.5 um, heads at 49 % of R. Its best worst case over the locked corners and the three crossings is 210 ppm/C (k 0.300, body 0.72 times), with ss_cold at 174. Only heads at about 65 % of R (body 0.5 times, segments near l = 0.15 um) bring every point under 200 (180 ppm/C at k 0.281), and then tt rises to 108 ppm/C.
 - Status: listed on signoff/pending (crossing-tceff). The design keeps its sizes, which hold the locked corners with the most margin.
+- Rerun with the one-stage loop (`make crossings`, schematic): 273.8 ppm/C at ff with res high and 216.4 at ff, 1.62 V and 105 C.
 
 ## 17. Gate-line capacitor: met4 over the plates added wiring capacitance
 
@@ -164,5 +166,5 @@ simulated with the kit's models, junction areas and estimated wire loads.
 
 - Run: `signoff sim signoff/nutrex.toml accuracy --corner tt,ss_cold,ff_hot --schematic --samples 5`, with attempt 7 of note 7. The accuracy bench trims every sample at 27 C as production does.
 - Seen: over five samples a corner the error after trim is at most 2.18, 2.97 and 2.99 % at tt, ss_cold and ff_hot, inside the 4 % row, but TCeff reaches 237, 227 and 272 ppm/C, and two samples of five exceed 200 ppm/C at tt and at ff_hot. Without mismatch the same run gives 97.8, 144.1 and 152.3 ppm/C.
-- Cause: not analysed yet. The trim removes each sample's error at 27 C only, so any mismatch that moves the balance point, such as the OTA's offset, the replica's share k or the resistor's heads, reaches the slope of the output.
+- Cause: not analysed yet. The trim removes each sample's error at 27 C only, so any mismatch that moves the balance point, such as the OTA's offset, the replica's share k or the resistor's heads, reaches the slope of the output. The OTA's offset is the largest single term of outa's untrimmed spread, 2.07 mV sigma against its 1 mV budget line (doc/mismatch.md, `make mismatch`).
 - Status: open. The locked accuracy and tceff rows are judged without mismatch, and mismatch is judged by the trim and output_match rows, so no row fails. The stage-3 design was not run this way, so it is not known whether the one-stage loop changed the spread.

@@ -11,20 +11,20 @@ Supply 1.8 V, outputs at 0.65 V. The record's trim code is 28.
 
 | code | outa at 27 °C (µA) | least (µA) | greatest (µA) | TCeff (ppm/°C) |
 |---|---|---|---|---|
-| 0 | 12.8692 | 12.8628 | 13.0376 | 93.6 |
-| 8 | 11.9011 | 11.8955 | 12.0591 | 94.8 |
-| 16 | 11.0689 | 11.0640 | 11.2180 | 96.0 |
-| 24 | 10.3459 | 10.3415 | 10.4872 | 97.1 |
-| 28 | 10.0188 | 10.0146 | 10.1566 | 97.7 |
-| 32 | 9.7122 | 9.7083 | 9.8473 | 98.7 |
-| 40 | 9.1537 | 9.1506 | 9.2857 | 101.9 |
-| 48 | 8.6564 | 8.6538 | 8.7857 | 105.1 |
-| 56 | 8.2107 | 8.2087 | 8.3377 | 108.3 |
-| 63 | 7.8571 | 7.8555 | 7.9822 | 111.2 |
+| 0 | 12.8800 | 12.8723 | 13.0438 | 91.9 |
+| 8 | 11.9109 | 11.9040 | 12.0647 | 93.0 |
+| 16 | 11.0777 | 11.0717 | 11.2230 | 94.2 |
+| 24 | 10.3539 | 10.3485 | 10.4917 | 95.4 |
+| 28 | 10.0264 | 10.0213 | 10.1608 | 96.0 |
+| 32 | 9.7195 | 9.7147 | 9.8514 | 97.0 |
+| 40 | 9.1604 | 9.1565 | 9.2894 | 100.1 |
+| 48 | 8.6626 | 8.6593 | 8.7891 | 103.3 |
+| 56 | 8.2165 | 8.2138 | 8.3408 | 106.6 |
+| 63 | 7.8625 | 7.8603 | 7.9850 | 109.4 |
 
-TCeff runs from 93.6 ppm/°C at code 0 to 111.2 at code 63. No code exceeds 200 ppm/°C.
+TCeff runs from 91.9 ppm/°C at code 0 to 109.4 at code 63. No code exceeds 200 ppm/°C.
 
-Each step from code c + 1 down to code c raises outa by 0.612 to 1.018 % over all codes and temperatures, against 0.62 to 1.02 % from the law. Every step is positive, so outa falls monotonically with the code at every temperature.
+Each step from code c + 1 down to code c raises outa by 0.613 to 1.019 % over all codes and temperatures, against 0.62 to 1.02 % from the law. Every step is positive, so outa falls monotonically with the code at every temperature.
 
 ## ss_cold
 
@@ -32,20 +32,20 @@ Supply 1.62 V, outputs at 0.65 V. The record's trim code is 20.
 
 | code | outa at 27 °C (µA) | least (µA) | greatest (µA) | TCeff (ppm/°C) |
 |---|---|---|---|---|
-| 0 | 11.9747 | 11.8936 | 12.1386 | 141.1 |
-| 8 | 11.0772 | 11.0026 | 11.2274 | 140.0 |
-| 16 | 10.3058 | 10.2338 | 10.4441 | 140.7 |
-| 20 | 9.9592 | 9.8885 | 10.0923 | 141.1 |
-| 24 | 9.6348 | 9.5655 | 9.7631 | 141.4 |
-| 32 | 9.0458 | 8.9792 | 9.1654 | 142.0 |
-| 40 | 8.5259 | 8.4610 | 8.6374 | 142.7 |
-| 48 | 8.0629 | 7.9996 | 8.1674 | 143.5 |
-| 56 | 7.6480 | 7.5861 | 7.7461 | 144.3 |
-| 63 | 7.3188 | 7.2581 | 7.4119 | 144.9 |
+| 0 | 11.9874 | 11.9010 | 12.1659 | 152.4 |
+| 8 | 11.0887 | 11.0131 | 11.2519 | 148.5 |
+| 16 | 10.3161 | 10.2498 | 10.4663 | 144.7 |
+| 20 | 9.9691 | 9.9068 | 10.1134 | 142.9 |
+| 24 | 9.6442 | 9.5854 | 9.7832 | 141.4 |
+| 32 | 9.0544 | 9.0019 | 9.1838 | 138.6 |
+| 40 | 8.5337 | 8.4845 | 8.6544 | 137.3 |
+| 48 | 8.0702 | 8.0213 | 8.1830 | 138.2 |
+| 56 | 7.6547 | 7.6063 | 7.7606 | 139.0 |
+| 63 | 7.3251 | 7.2770 | 7.4254 | 139.7 |
 
-TCeff runs from 139.6 ppm/°C at code 4 to 144.9 at code 63. No code exceeds 200 ppm/°C.
+TCeff runs from 136.9 ppm/°C at code 36 to 152.4 at code 0. No code exceeds 200 ppm/°C.
 
-Each step from code c + 1 down to code c raises outa by 0.607 to 1.016 % over all codes and temperatures, against 0.62 to 1.02 % from the law. Every step is positive, so outa falls monotonically with the code at every temperature.
+Each step from code c + 1 down to code c raises outa by 0.607 to 1.017 % over all codes and temperatures, against 0.62 to 1.02 % from the law. Every step is positive, so outa falls monotonically with the code at every temperature.
 
 ## ff_hot
 
@@ -53,17 +53,17 @@ Supply 1.98 V, outputs at 0.65 V. The record's trim code is 43.
 
 | code | outa at 27 °C (µA) | least (µA) | greatest (µA) | TCeff (ppm/°C) |
 |---|---|---|---|---|
-| 0 | 14.3335 | 14.3257 | 14.6292 | 146.1 |
-| 8 | 13.2551 | 13.2478 | 13.5302 | 146.9 |
-| 16 | 12.3281 | 12.3212 | 12.5854 | 147.8 |
-| 24 | 11.5226 | 11.5161 | 11.7645 | 148.6 |
-| 32 | 10.8163 | 10.8101 | 11.0446 | 149.5 |
-| 40 | 10.1944 | 10.1885 | 10.4120 | 151.2 |
-| 43 | 9.9794 | 9.9735 | 10.1932 | 151.8 |
-| 48 | 9.6402 | 9.6345 | 9.8487 | 153.3 |
-| 56 | 9.1433 | 9.1377 | 9.3440 | 155.6 |
-| 63 | 8.7491 | 8.7435 | 8.9435 | 157.6 |
+| 0 | 14.3442 | 14.3378 | 14.6364 | 143.5 |
+| 8 | 13.2647 | 13.2587 | 13.5366 | 144.4 |
+| 16 | 12.3367 | 12.3311 | 12.5911 | 145.3 |
+| 24 | 11.5305 | 11.5251 | 11.7696 | 146.3 |
+| 32 | 10.8234 | 10.8183 | 11.0493 | 147.2 |
+| 40 | 10.2009 | 10.1959 | 10.4162 | 148.9 |
+| 43 | 9.9857 | 9.9808 | 10.1973 | 149.6 |
+| 48 | 9.6462 | 9.6413 | 9.8526 | 151.0 |
+| 56 | 9.1489 | 9.1441 | 9.3475 | 153.3 |
+| 63 | 8.7543 | 8.7495 | 8.9467 | 155.4 |
 
-TCeff runs from 146.1 ppm/°C at code 0 to 157.6 at code 63. No code exceeds 200 ppm/°C.
+TCeff runs from 143.5 ppm/°C at code 0 to 155.4 at code 63. No code exceeds 200 ppm/°C.
 
-Each step from code c + 1 down to code c raises outa by 0.616 to 1.017 % over all codes and temperatures, against 0.62 to 1.02 % from the law. Every step is positive, so outa falls monotonically with the code at every temperature.
+Each step from code c + 1 down to code c raises outa by 0.616 to 1.018 % over all codes and temperatures, against 0.62 to 1.02 % from the law. Every step is positive, so outa falls monotonically with the code at every temperature.
