@@ -88,30 +88,27 @@ predicted_ua and step_pct raise TrimError itself for a code they have no value f
 ## Law against the transistors
 
 The function bench runs the macro without mismatch at codes 32, 0 and 63 with both outputs at
-0.2 V and at 1.1 V. The figures below come from the function bench, signoff run
-signoff/nutrex.toml, clean-clone CI run of 2026-12-25. That run simulated nutrex_mirror as
-extracted from its layout, with the same finger counts as above, and nutrex_trim as schematic.
-Each ratio is outa at code 0 or 63 over outa at code 32 at the same output voltage. The law
-gives 130/98 = 1.3265 and 130/161 = 0.8075.
+0.2 V and at 1.1 V. The figures below come from the function bench of `signoff run
+signoff/nutrex.toml` of 2026-12-25, with every leaf cell extracted from its layout. Each ratio is
+outa at code 0 or 63 over outa at code 32 at the same output voltage. The law gives 130/98 =
+1.3265 and 130/161 = 0.8075.
 
 | corner | outputs (V) | code 32 (µA) | code 0 (µA) | ratio | against the law | code 63 (µA) | ratio | against the law |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.2 | 9.71456 | 12.8715 | 1.3250 | −0.12 % | 7.85952 | 0.8090 | +0.20 % |
-| tt | 1.1 | 9.70893 | 12.8656 | 1.3251 | −0.11 % | 7.85392 | 0.8089 | +0.18 % |
-| ss_cold | 0.2 | 9.06206 | 11.9613 | 1.3199 | −0.50 % | 7.36034 | 0.8122 | +0.59 % |
-| ss_cold | 1.1 | 9.04158 | 11.9281 | 1.3192 | −0.55 % | 7.34048 | 0.8119 | +0.55 % |
-| ff_hot | 0.2 | 10.8167 | 14.3351 | 1.3253 | −0.09 % | 8.7456 | 0.8085 | +0.13 % |
-| ff_hot | 1.1 | 10.8137 | 14.3318 | 1.3253 | −0.09 % | 8.7427 | 0.8085 | +0.13 % |
+| tt | 0.2 | 9.72182 | 12.8823 | 1.3251 | −0.11 % | 7.86484 | 0.8090 | +0.19 % |
+| tt | 1.1 | 9.7162 | 12.8764 | 1.3253 | −0.10 % | 7.85923 | 0.8089 | +0.18 % |
+| ss_cold | 0.2 | 9.06589 | 11.9671 | 1.3200 | −0.49 % | 7.36304 | 0.8122 | +0.58 % |
+| ss_cold | 1.1 | 9.04541 | 11.9339 | 1.3193 | −0.54 % | 7.34318 | 0.8118 | +0.54 % |
+| ff_hot | 0.2 | 10.8402 | 14.3703 | 1.3256 | −0.07 % | 8.76263 | 0.8083 | +0.11 % |
+| ff_hot | 1.1 | 10.8371 | 14.367 | 1.3257 | −0.06 % | 8.75974 | 0.8083 | +0.11 % |
 
 The transistors give a slightly narrower range than the law at every corner. This is the law's
 error against the transistors, and W0, Wu and W_out stay as the arrays set them. At tt it is at
-most 0.20 %, and at ff_hot 0.13 %, inside the 0.47 % that the error budget allows the law for
+most 0.19 %, and at ff_hot 0.11 %, inside the 0.47 % that the error budget allows the law for
 unit mismatch and the shift of V_GS with the code. At ss_cold, 1.62 V and −40 °C, it reaches
-0.55 % at code 0 and 0.59 % at code 63, over that allowance. The run has no point at ss at 27 °C
+0.54 % at code 0 and 0.58 % at code 63, over that allowance. The run has no point at ss at 27 °C
 and 1.8 V, where the trim is made.
 
-The trim bench trims 30 mismatch samples a corner at 27 °C and 1.8 V with code_for and
-measures outa again. In that run its worst errors were 0.489 %, 0.599 % and 0.48 % at tt,
-ss_cold and ff_hot, against the limit of 1 %. With the trim arrays drawn and extracted they are
-0.851 %, 0.756 % and 0.683 % (signoff run signoff/nutrex.toml of 2026-12-25, every leaf cell
-extracted).
+The trim bench of the same run trims 30 mismatch samples a corner at 27 °C and 1.8 V with
+code_for and measures outa again. Its worst errors are 0.519 %, 0.616 % and 0.444 % at tt,
+ss_cold and ff_hot, against the limit of 1 %.
