@@ -48,11 +48,7 @@ def figures(run_dir) -> list[tuple[str, float]]:
     out += [(f"t_settle_c{c}_us", settle[c]) for c in codes]
     out += [(f"after_ramp_c{c}_us", after[c]) for c in codes]
     out += [("t_settle_us", max(settle.values())), ("after_ramp_us", max(after.values()))]
-    if peak:
-        out += [(f"peak_ratio_c{c}", peak[c]) for c in codes]
-        out.append(("peak_ratio", max(peak.values())))
-    out += [(f"iop_c{c}_ua", iop[c]) for c in codes]
-    return out
+    return out + startup_post.peak_and_op(peak, iop)
 
 
 def main() -> int:

@@ -100,16 +100,21 @@ def settling(run_dir, t_stop_min: float = T_STOP_MIN_S) -> tuple[dict, dict, dic
     return settle, peak, iop
 
 
+def peak_and_op(peak: dict, iop: dict) -> list[tuple[str, float]]:
+    """Each code's peak over final and the worst, when there are peaks, then each code's .op."""
+    out = []
+    if peak:
+        out += [(f"peak_ratio_c{c}", peak[c]) for c in CODES]
+        out.append(("peak_ratio", max(peak.values())))
+    return out + [(f"iop_c{c}_ua", iop[c]) for c in CODES]
+
+
 def figures(run_dir) -> list[tuple[str, float]]:
     """All checks, then the figures as (name, value) in print order."""
     settle, peak, iop = settling(run_dir)
     out = [("t_settle_us", settle[c]) for c in CODES]
     out += [(f"t_settle_c{c}_us", settle[c]) for c in CODES]
-    if peak:
-        out += [(f"peak_ratio_c{c}", peak[c]) for c in CODES]
-        out.append(("peak_ratio", max(peak.values())))
-    out += [(f"iop_c{c}_ua", iop[c]) for c in CODES]
-    return out
+    return out + peak_and_op(peak, iop)
 
 
 def main() -> int:
