@@ -1,0 +1,73 @@
+"""Capacitors of an extracted cell, as signoff writes it from Magic's flat netlist."""
+from __future__ import annotations
+
+import math
+import re
+from collections import defaultdict
+from pathlib import Path
+
+from nutrex.measure import MeasureError
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?", re.I)
+
+
+def farads(word: str) -> float:
+    match = _NUMBER.fullmatch(word.strip())
+    if not match:
+        raise MeasureError(f"capacitance {word!r} is not a number")
+    value = float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+    if not math.isfinite(value) or value < 0:
+        raise MeasureError(f"capacitance {word!r} is not a finite positive value")
+    return value
+
+
+def capacitors(text: str, cell: str) -> list[tuple[str, str, float]]:
+    """(node, node, farads) of every capacitor in the one definition of `cell`."""
+    found, open_, inside, seen = [], False, False, 0
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if open_:
+                raise MeasureError(f"line {number}: .subckt inside another")
+            open_, inside = True, words[1:2] == [cell]
+            seen += inside
+        elif head == ".ends":
+            open_ = inside = False
+        elif inside and head[0] == "c":
+            if len(words) != 4:
+                raise MeasureError(f"line {number}: not a capacitor card: {line!r}")
+            found.append((words[1].lower(), words[2].lower(), farads(words[3])))
+        elif inside and head.startswith("+"):
+            raise MeasureError(f"line {number}: continuation lines are not read: {line!r}")
+    if seen != 1:
+        raise MeasureError(f"{seen} definitions of {cell}")
+    if open_:
+        raise MeasureError("a .subckt has no .ends")
+    return found
+
+
+def coupling(caps, net: str) -> dict[str, float]:
+    """Capacitance from `net` to each other node, in farads; a self-capacitor counts nowhere."""
+    net = net.lower()
+    out: dict[str, float] = defaultdict(float)
+    for a, b, value in caps:
+        if a == b:
+            continue
+        if a == net:
+            out[b] += value
+        elif b == net:
+            out[a] += value
+    return dict(out)
+
+
+def read(path: str | Path, cell: str) -> list[tuple[str, str, float]]:
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no extracted netlist at {path}")
+    return capacitors(path.read_text(), cell)
