@@ -256,9 +256,7 @@ def noise() -> list[tuple[str, float]]:
     """outa's current noise from .noise of the whole macro, as the noise bench's deck runs it."""
     wd = bench.workdir("noise")
     lines = (ROOT / "benches" / "noise.sp").read_text().splitlines()[1:]
-    top = f".include {ROOT / 'ip' / 'nutrex.spice'}"
-    deck = "\n".join(top if line.startswith(".include ip/nutrex.spice") else line
-                     for line in lines)
+    deck = "\n".join(line for line in lines if not line.startswith(".include ip/nutrex.spice"))
     fig = spice.run(spice.bench_prelude() + deck + "\n", wd, expect=("noise_na_rms",))
     spectrum = measure.read_wrdata(wd / "noise_spectrum", 2)
     band = 1e9 * measure.integrated_rms(spectrum[:, 0], spectrum[:, 1], *NOISE_BAND)

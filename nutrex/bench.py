@@ -7,7 +7,6 @@ from pathlib import Path
 
 from nutrex import measure, spice, trim
 
-ROOT = Path(__file__).resolve().parents[1]
 BITS = 6
 
 
@@ -24,9 +23,12 @@ def trim_pins(code: int, vdd: float) -> str:
 
 
 def surroundings(code: int, vdd: float, vout: float) -> str:
-    """The macro with its supply, trim pins and two output compliance sources."""
-    lines = [f".include {ROOT / 'ip' / 'nutrex.spice'}",
-             f"Vsup vsup 0 {vdd}", "Rsup vsup vdd 1", trim_pins(code, vdd).rstrip("\n"),
+    """The macro with its supply, trim pins and two output compliance sources.
+
+    The macro itself comes from $SIGNOFF_NETLIST: its extraction, or with --schematic its
+    schematic, so the bench lists nutrex among its cells.
+    """
+    lines = [f"Vsup vsup 0 {vdd}", "Rsup vsup vdd 1", trim_pins(code, vdd).rstrip("\n"),
              f"Voa qa 0 {vout}", "Roa outa qa 100", f"Vob qb 0 {vout}", "Rob outb qb 100",
              "Xdut vdd 0 outa outb t0 t1 t2 t3 t4 t5 nutrex"]
     return "\n".join(lines) + "\n"
