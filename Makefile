@@ -37,8 +37,12 @@ signoff:
 	for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
 # two simulations at a time, since the cores are shared
-crossings:
+# The working point's device probes need the schematic, so op runs on its own.
+CROSSINGS := ss_res_low_hot,ss_res_low_cold,ff_res_high,ff_hot_low_supply,ss_cold_high_supply
+crossings: gds
 	@mkdir -p build
+	signoff sim crossings/crossings.toml op --corner $(CROSSINGS) --schematic -j 2 \
+	  --out build/crossings_op > build/crossings_op.log 2>&1 || { tail -n 20 build/crossings_op.log; exit 1; }
 	signoff run crossings/crossings.toml -j 2 > build/crossings.log 2>&1; status=$$?; \
 	  tail -n 30 build/crossings.log; exit $$status
 

@@ -14,6 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "crossings" / "crossings.toml"
 RUN = ROOT / "build" / "signoff" / "crossings"
+OP_RUN = ROOT / "build" / "crossings_op"
 OUT = ROOT / "doc" / "crossings.md"
 NUMBERS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six"}
 
@@ -24,7 +25,7 @@ WHY = {
     "ff_hot_low_supply": "fast and hot at the low supply",
     "ss_cold_high_supply": "slow and cold at the high supply",
 }
-# bench, figure, label
+# bench, figure, label; op's figures come from its own run on the schematic
 BEHIND = [
     ("accuracy", "reading_ua", "outa at 27 °C, 1.8 V, code 32 (µA)"),
     ("accuracy", "trim_code", "trim code"),
@@ -48,8 +49,8 @@ def fmt(value: float) -> str:
     return f"{value:.4g}"
 
 
-def load_config(path: Path) -> tuple[str, list[dict], list[dict]]:
-    """(name, corners, binding rows) of the crossings configuration."""
+def load_config(path: Path) -> tuple[str, list[dict], list[dict], bool]:
+    """(name, corners, binding rows, whether every cell is drawn) of the configuration."""
     try:
         config = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as exc:
@@ -67,7 +68,10 @@ def load_config(path: Path) -> tuple[str, list[dict], list[dict]]:
     for row in rows:
         if "." not in row.get("figure", "") or not ("min" in row or "max" in row):
             raise RunError(f"{path}: row {row.get('name')!r} has no BENCH.NAME figure or no limit")
-    return config.get("name", path.stem), corners, rows
+    library = config.get("library", {})
+    drawn = {cell.get("name") for cell in config.get("cell", []) if cell.get("layout")}
+    every = bool(library.get("layout")) or set(library.get("cells", [])) <= drawn
+    return config.get("name", path.stem), corners, rows, every
 
 
 def load_report(run: Path, name: str) -> dict:
@@ -188,13 +192,13 @@ def results(run: Path, corners: list[dict], rows: list[dict], report: dict) -> t
     return lines, failures
 
 
-def behind(run: Path, corners: list[dict]) -> list[str]:
+def behind(run: Path, op_run: Path, corners: list[dict]) -> list[str]:
     names = [c["name"] for c in corners]
     lines = ["| figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
     for bench, figure, label in BEHIND:
         cells = []
         for name in names:
-            got = bench_logs(run, bench, name)[0].get(figure)
+            got = bench_logs(op_run if bench == "op" else run, bench, name)[0].get(figure)
             if not got:
                 cells.append("none")
             elif fmt(min(got)) == fmt(max(got)):
@@ -205,12 +209,24 @@ def behind(run: Path, corners: list[dict]) -> list[str]:
     return lines
 
 
-def page(run: Path = RUN, config: Path = CONFIG) -> str:
-    name, corners, rows = load_config(config)
+def netlist_words(netlists: set, every_drawn: bool) -> str:
+    """How the values' netlists read on the page; kind models calls layouts 'configured'."""
+    words = {"schematic": "schematic", "configured": "extracted" if every_drawn else None}
+    shown = [words.get(netlist) for netlist in sorted(netlists)]
+    if None in shown:
+        raise RunError(f"netlists {sorted(netlists)} of cells not all drawn can't be named")
+    return " and ".join(shown)
+
+
+def page(run: Path = RUN, config: Path = CONFIG, op_run: Path = OP_RUN) -> str:
+    name, corners, rows, every_drawn = load_config(config)
     report = load_report(run, name)
     _, netlists = load_values(run)
     if not netlists:
         raise RunError(f"{run / 'spec' / 'values.csv'} holds no value")
+    if not (op_run / "spec" / "op").is_dir():
+        raise RunError(f"{op_run / 'spec' / 'op'} is missing: run `make crossings` first")
+    shown = netlist_words(netlists, every_drawn)
     finished = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime,
                                                datetime.timezone.utc)
     result_lines, failures = results(run, corners, rows, report)
@@ -226,10 +242,11 @@ def page(run: Path = RUN, config: Path = CONFIG) -> str:
         "# Nutrex at the crossings",
         "",
         "The locked corners hold each process corner at one supply and temperature. The "
-        f"crossings run simulates the schematic at {count} more points where the specification's "
-        "ranges cross, with each block's shortest bench (function, op, ota, loop, startup) and "
-        "the trimmed accuracy bench. It runs outside CI as `make crossings`, which is "
-        "`signoff run crossings/crossings.toml` with its log in build/crossings.log.",
+        f"crossings run simulates the macro at {count} more points where the specification's "
+        "ranges cross, with each block's shortest bench (function, ota, loop, startup, release) "
+        "and the trimmed accuracy bench. It runs outside CI as `make crossings`, which is "
+        "`signoff run crossings/crossings.toml` with its log in build/crossings.log, after the "
+        "working point bench op on the schematic, whose device probes an extraction renames.",
         "",
         "This page is generated by doc/make_crossings.py from that run's report and bench logs "
         "(`python3 doc/make_crossings.py` after `make crossings`).",
@@ -258,12 +275,13 @@ def page(run: Path = RUN, config: Path = CONFIG) -> str:
         "tail in the closed loop, which the loop bench measures at the crossing's own V(a) and "
         "at codes 0, 32 and 63, whereas the OTA bench holds its input at a fixed 0.75 V. Its "
         "0.1 V is the top of the tail's V_DSsat in weak inversion. startup_leakage holds the "
-        "released start-up pull-down's leakage into vg to the start-up cell's budget of 5 nA.",
+        "released start-up cell's leakage into vg, from its block bench release at the "
+        "working point, to the cell's budget of 5 nA.",
         "",
         "## Results",
         "",
         f"From `make crossings` (`signoff run crossings/crossings.toml`) on "
-        f"{' and '.join(sorted(netlists))} netlists, finished "
+        f"{shown} netlists, finished "
         f"{finished:%Y-%m-%d %H:%M} UTC, verdict SIGNOFF {report['verdict']}. A figure is the "
         "worst value at that crossing, or the range for a row with both limits. Where a bench "
         "stopped at some crossing, signoff records no value of that row at all, so the figures "
@@ -280,10 +298,12 @@ def page(run: Path = RUN, config: Path = CONFIG) -> str:
                 "last error line of each such run.", "",
                 "| bench | crossing | log line |", "|---|---|---|", *failures, ""]
     out += ["## Figures behind the rows", "",
-            "Printed by the same run at each crossing's own supply and temperature, except the "
-            "accuracy bench's reading and code, which are the trim at 27 °C and 1.8 V. A range "
-            "spans the outputs at 0.2 and 1.1 V.", "",
-            *behind(run, corners), ""]
+            "Printed at each crossing's own supply and temperature, except the accuracy bench's "
+            "reading and code, which are the trim at 27 °C and 1.8 V. V(a) and the ZTC device's "
+            "currents come from op on the schematic (`signoff sim crossings/crossings.toml op "
+            "--schematic`), the rest from the run above. A range spans the outputs at 0.2 and "
+            "1.1 V.", "",
+            *behind(run, op_run, corners), ""]
     return "\n".join(out)
 
 
@@ -291,10 +311,12 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=RUN, help="signoff's folder of the run")
     parser.add_argument("--config", type=Path, default=CONFIG)
+    parser.add_argument("--op-run", type=Path, default=OP_RUN,
+                        help="folder of the op bench's run on the schematic")
     parser.add_argument("--out", type=Path, default=OUT)
     args = parser.parse_args(argv)
     try:
-        text = page(args.run, args.config)
+        text = page(args.run, args.config, args.op_run)
     except RunError as exc:
         print(f"make_crossings: {exc}", file=sys.stderr)
         return 1
