@@ -17,11 +17,15 @@ netlists:
 	$(PYTHON) design/gen_arrays.py --check
 	for c in $(CONFIGS); do signoff validate $$c || exit 1; done
 
-gds: $(LAYOUTS:%=build/gds/nutrex_%.gds)
+gds: $(LAYOUTS:%=build/gds/nutrex_%.gds) build/gds/nutrex.gds
 
 # one script a cell
 build/gds/nutrex_%.gds: layout/%.py layout/devices.py layout/output.py
 	$(PYTHON) $< --out build/gds
+
+# the top cell places the leaves' GDS
+build/gds/nutrex.gds: layout/top.py layout/devices.py layout/output.py $(LAYOUTS:%=build/gds/nutrex_%.gds)
+	$(PYTHON) layout/top.py --out build/gds
 
 # doc/img/core.png is generated here by layout/plot.py
 plot: gds
