@@ -1,11 +1,13 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := ztc rref ota mirror trim bias startup cvg
 
-.PHONY: all tables sizing netlists gds plot test pytest signoff crossings model sweeps noise \
+.PHONY: all tables sizing netlists gds lef plot test pytest signoff crossings model sweeps noise \
 	mismatch tceff-scan ramps docs clean
 
-all: tables sizing netlists gds
+all: tables sizing netlists gds lef
 
 tables:
 	$(PYTHON) design/gmid.py --out build/gmid
@@ -23,9 +25,19 @@ gds: $(LAYOUTS:%=build/gds/nutrex_%.gds)
 build/gds/nutrex_%.gds: layout/%.py layout/devices.py layout/output.py
 	$(PYTHON) $< --out build/gds
 
-# doc/img/core.png is generated here by layout/plot.py
-plot: gds
+# the macro's LEF from its GDS, by Magic
+lef: build/lef/nutrex.lef
+
+build/lef/nutrex.lef: build/gds/nutrex.gds layout/lef.tcl
+	@mkdir -p build/lef
+	rm -f $@
+	GDS=$< LEF=$@ $(MAGIC) layout/lef.tcl < /dev/null > build/lef/nutrex.log 2>&1 || \
+	  { tail -n 20 build/lef/nutrex.log; rm -f $@; exit 1; }
+
+# doc/img/core.png and doc/img/macro.png are generated here by layout/plot.py
+plot: gds build/gds/nutrex.gds
 	$(PYTHON) layout/plot.py --gds build/gds --out doc/img/core.png
+	$(PYTHON) layout/plot.py --macro build/gds/nutrex.gds --out doc/img/macro.png
 
 test: pytest signoff
 
@@ -87,13 +99,14 @@ ramps:
 	  test $$status -eq 0 || echo "signoff sim exited with $$status"
 	$(PYTHON) doc/make_startup.py --run build/ramps --command "$(strip $(RAMPS))"
 
-# results tables and datasheet plots from the last `make signoff`
-docs:
+# results tables and datasheet plots from the last `make signoff`, the macro table from the LEF
+docs: build/lef/nutrex.lef
 	day=$$(date -u -r build/signoff/nutrex/report.json +%F); \
 	  $(PYTHON) doc/make_results.py --run build/signoff/nutrex \
 	    --stamp "signoff run signoff/nutrex.toml, $$day" && \
 	  $(PYTHON) doc/make_plots.py --run build/signoff/nutrex \
-	    --stamp "signoff run signoff/nutrex.toml, $$day"
+	    --stamp "signoff run signoff/nutrex.toml, $$day" && \
+	  $(PYTHON) doc/make_macro.py --lef build/lef/nutrex.lef
 
 clean:
 	rm -rf build

@@ -182,23 +182,25 @@ make docs        # README and datasheet tables, datasheet plots, from the last `
 make crossings   # the crossings run, outside CI (about 12 minutes)
 make sweeps      # outside CI: model records, every code in 1 C steps, noise, block mismatch
 make ramps       # outside CI: supply ramps of 1 us, 10 us and 1 ms into doc/startup.md (about 3 minutes)
-make plot        # doc/img/core.png from the GDS
+make plot        # doc/img/core.png and doc/img/macro.png from the GDS
 python3 -m nutrex.trim 9.71   # production trim: the code for a reading of outa in uA
 ```
 
 The project needs `signoff`, the sign-off command installed on this machine; it is not part
 of this repository. Its last line is the verdict: **only SIGNOFF PASS is signed off**.
 SIGNOFF OPEN means that everything that failed is on signoff/pending. It also needs ngspice 45,
-Magic, netgen, KLayout and the sky130A kit under $PDK_ROOT. `.ci/run` installs the rest (make,
-patch, numpy, pytest, gdstk, matplotlib) and calls `make` and `make test`.
+Magic, netgen, KLayout, Yosys, Icarus Verilog and the sky130A kit under $PDK_ROOT. `.ci/run`
+installs the rest (make, patch, numpy, pytest, gdstk, matplotlib) and calls `make` and
+`make test`.
 
 ## Layout of the repository
 
 - ip/: the top wiring nutrex.spice and one leaf cell a file. The files are hand-written, except
   nutrex_mirror.spice, nutrex_trim.spice and nutrex_rref.spice, which design/gen_arrays.py types
-  out.
+  out. nutrex.v is the macro's Verilog stub, a blackbox module with the subcircuit's ports.
 - layout/: one gdstk script a drawn cell (ztc.py, rref.py, ota.py, mirror.py, trim.py, bias.py,
-  startup.py, cvg.py), devices.py (drawing primitives), output.py (their command line), plot.py.
+  startup.py, cvg.py), devices.py (drawing primitives), output.py (their command line), plot.py,
+  lef.tcl (Magic writes build/lef/nutrex.lef from the macro's GDS with it).
   The scripts came from one file, and each cell's GDS stayed the same after the split, compared
   as order-free sets of polygons (layer, datatype, points) and labels.
 - benches/: plain decks (*.sp), command benches (accuracy.py, trim.py, model.py) and post
@@ -206,7 +208,8 @@ patch, numpy, pytest, gdstk, matplotlib) and calls `make` and `make test`.
 - design/: gmid.py (gm/ID tables), ztc_sizing.py (FBB-ZTC sizing), gen_arrays.py,
   tceff_scan.py (TCeff on the model with k and the resistor's body share scaled).
 - nutrex/: trim.py (the production trim), model.py (the model of the output current),
-  measure.py (bench measurements), spice.py and bench.py (how commands run ngspice).
+  measure.py (bench measurements), spice.py and bench.py (how commands run ngspice), views.py
+  (readers of the Verilog, SPICE and LEF ports).
 - signoff/: nutrex.limits.toml (the locked copy), nutrex.toml, one analog configuration a drawn
   cell, and pending.
 - crossings/: crossings.toml, the configuration of `make crossings`.
