@@ -25,6 +25,11 @@ gds: $(LAYOUTS:%=build/gds/nutrex_%.gds)
 build/gds/nutrex_%.gds: layout/%.py layout/devices.py layout/output.py
 	$(PYTHON) $< --out build/gds
 
+# doc/img/core.png is generated here by layout/plot.py
+plot: gds
+	$(PYTHON) layout/plot.py --gds build/gds --out doc/img/core.png
+	$(PYTHON) layout/plot.py --macro build/gds/nutrex.gds --out doc/img/macro.png
+
 # the macro's LEF from its GDS, by Magic
 lef: build/lef/nutrex.lef
 
@@ -33,11 +38,6 @@ build/lef/nutrex.lef: build/gds/nutrex.gds layout/lef.tcl
 	rm -f $@
 	GDS=$< LEF=$@ $(MAGIC) layout/lef.tcl < /dev/null > build/lef/nutrex.log 2>&1 || \
 	  { tail -n 20 build/lef/nutrex.log; rm -f $@; exit 1; }
-
-# doc/img/core.png and doc/img/macro.png are generated here by layout/plot.py
-plot: gds build/gds/nutrex.gds
-	$(PYTHON) layout/plot.py --gds build/gds --out doc/img/core.png
-	$(PYTHON) layout/plot.py --macro build/gds/nutrex.gds --out doc/img/macro.png
 
 test: pytest signoff
 
