@@ -29,7 +29,7 @@ build/gds/nutrex_%.gds: layout/%.py layout/devices.py layout/output.py
 build/gds/nutrex.gds: layout/top.py layout/devices.py layout/output.py $(LAYOUTS:%=build/gds/nutrex_%.gds)
 	$(PYTHON) layout/top.py --out build/gds
 
-# doc/img/core.png is generated here by layout/plot.py
+# doc/img/core.png and macro.png are generated here by layout/plot.py
 plot: gds
 	$(PYTHON) layout/plot.py --gds build/gds --out doc/img/core.png
 	$(PYTHON) layout/plot.py --macro build/gds/nutrex.gds --out doc/img/macro.png
