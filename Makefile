@@ -1,9 +1,10 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := ztc rref ota mirror trim bias startup cvg
+LEAVES := $(LAYOUTS:%=nutrex_%)
 
 .PHONY: all tables sizing netlists gds plot test pytest signoff crossings model sweeps noise \
-	mismatch tceff-scan ramps docs clean
+	mismatch tceff-scan ramps top-loads docs clean
 
 all: tables sizing netlists gds
 
@@ -86,6 +87,12 @@ ramps:
 	$(RAMPS) > build/ramps.log 2>&1; status=$$?; tail -n 12 build/ramps.log; \
 	  test $$status -eq 0 || echo "signoff sim exited with $$status"
 	$(PYTHON) doc/make_startup.py --run build/ramps --command "$(strip $(RAMPS))"
+
+# the drawn top's own loads of vg, a and b into benches/loop.sp, from its extraction and the leaves'
+top-loads: gds
+	signoff extract signoff/nutrex_macro.toml nutrex
+	signoff extract signoff/nutrex.toml $(LEAVES)
+	$(PYTHON) design/top_loads.py
 
 # results tables and datasheet plots from the last `make signoff`
 docs:

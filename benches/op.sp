@@ -35,14 +35,6 @@ Xtrim vdd 0 vg sa sb t0 t1 t2 t3 t4 t5 nutrex_trim
 Xbias vdd 0 vg vcas vbn nutrex_bias
 Xstart vdd 0 vg vbn vcas nutrex_startup
 Xcvg vg vdd nutrex_cvg
-Cw_vg vg 0 30f
-Cw_vgd vg vdd 120f
-Cw_a a 0 20f
-Cw_b b 0 20f
-Cw_sa sa 0 30f
-Cw_sb sb 0 30f
-Cw_oa outa 0 50f
-Cw_ob outb 0 50f
 
 * branch current into node a
 Vprobe_a a_mirror a 0

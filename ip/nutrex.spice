@@ -19,13 +19,4 @@ Xstart vdd vss vg vbn vcas nutrex_startup
 * gate-line capacitor
 Xcvg vg vdd nutrex_cvg
 
-* estimated wire loads
-Cw_vg vg vss 30f     $ met1 stubs over substrate to the ota, trim switches and start-up
-Cw_vgd vg vdd 120f   $ 400 um of met2 over the pmos arrays' n-well
-Cw_a a vss 20f       $ 60 um
-Cw_b b vss 20f       $ 60 um
-Cw_sa sa vss 30f     $ trim array rail
-Cw_sb sb vss 30f     $ trim array rail
-Cw_oa outa vss 50f   $ to the pin
-Cw_ob outb vss 50f   $ to the pin
 .ends nutrex

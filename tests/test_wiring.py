@@ -2,10 +2,14 @@
 import re
 from pathlib import Path
 
+import sys
+
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "ip" / "nutrex.spice"
+sys.path.insert(0, str(ROOT / "design"))
+import top_loads  # noqa: E402
 
 # top ports as the benches name them, the others keep their names
 PORTS = {"vss": "0", **{f"trim{k}": f"t{k}" for k in range(6)}}
@@ -14,13 +18,15 @@ SURROUNDINGS = ({"vsup", "rsup", "voa", "roa", "vob", "rob"}
 NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "b": 2, "f": 2, "h": 2,
          "e": 4, "g": 4, "m": 4}
 
-# each bench's probe: rewired pins, and its own elements (nodes, dc value)
+# each bench's probe: rewired pins, its own elements (nodes, dc value), the top's loads or none
 BENCHES = {
     "loop": ({("xota", "out"): "x"},
              {"vpr": (("vg", "x"), 0.0), "ipr": (("0", "vg"), 0.0),
-              "icb": (("0", "b"), 0.0)}),
+              "icb": (("0", "b"), 0.0)},
+             True),
     "op": ({("xmirror", "a"): "a_mirror"},
-           {"vprobe_a": (("a_mirror", "a"), 0.0)}),
+           {"vprobe_a": (("a_mirror", "a"), 0.0)},
+           False),
 }
 
 
@@ -162,17 +168,37 @@ def expected_copy(top_text, rewire):
     return out
 
 
-def differences(deck_text, top_text, rewire, probes):
-    """What sets the deck's copy apart from the top wiring and its documented probe."""
+def generated(deck_text, takes_loads):
+    """{name: ((node, node), farads)} of the deck's generated top loads."""
+    marked = any(line.strip() in (top_loads.BEGIN, top_loads.END)
+                 for line in deck_text.splitlines())
+    if not takes_loads:
+        if marked:
+            raise WiringError("generated top loads in a bench that takes none")
+        return {}
+    try:
+        return top_loads.committed(deck_text)
+    except top_loads.MeasureError as err:
+        raise WiringError(str(err)) from err
+
+
+def differences(deck_text, top_text, rewire, probes, takes_loads=False):
+    """What sets the deck's copy apart from the top wiring, its documented probe and loads."""
     deck = elements(deck_top_level(deck_text))
     expect = expected_copy(top_text, rewire)
+    loads = generated(deck_text, takes_loads)
     found = []
+    nets = {n for _, nodes, _ in expect.values() for n in nodes} - set(rewire.values())
+    for name, (nodes, _) in loads.items():
+        if nodes[0] not in top_loads.LOADED or nodes[1] not in nets or nodes[0] == nodes[1]:
+            found.append(f"load {name} is on {nodes}, not from vg, a or b to a net of the copy")
     for name, (nodes, dc) in probes.items():
         if name not in deck:
             found.append(f"probe {name} missing")
         elif deck[name][1] != nodes or dc_value(deck[name][2]) != dc:
             found.append(f"probe {name} is {deck[name]}, not {nodes} at dc {dc}")
-    copy = {k: v for k, v in deck.items() if k not in SURROUNDINGS and k not in probes}
+    copy = {k: v for k, v in deck.items()
+            if k not in SURROUNDINGS and k not in probes and k not in loads}
     for name in sorted(set(expect) | set(copy)):
         if name not in copy:
             found.append(f"{name} missing from the copy")
@@ -253,7 +279,7 @@ def test_added_instance_fails(bench):
     assert differences(deck, swap_line(top, "xstart", extra), *BENCHES[bench]) == [
         "xextra missing from the copy"]
     load = lambda w: " ".join(w) + "\nCw_extra vg 0 10f"
-    assert differences(swap_line(deck, "cw_vg", load), top, *BENCHES[bench]) == [
+    assert differences(swap_line(deck, "xcvg", load), top, *BENCHES[bench]) == [
         "cw_extra is not in the top cell"]
 
 
@@ -270,26 +296,65 @@ def test_rewired_instance_fails(bench):
     assert len(found) == 1 and found[0].startswith("xota is")
 
 
-@pytest.mark.parametrize("bench", BENCHES)
-def test_changed_wire_load_fails(bench):
-    deck, top = texts(bench)
-    double = lambda w: " ".join(w[:3] + ["300f"] + w[4:])
-    found = differences(swap_line(deck, "cw_vg", double), top, *BENCHES[bench])
-    assert len(found) == 1 and found[0].startswith("cw_vg is")
+def with_load(deck, card):
+    """deck with card added as the last of its generated top loads."""
+    assert deck.count(top_loads.END) == 1
+    return deck.replace(top_loads.END, card + "\n" + top_loads.END)
+
+
+def test_generated_loads_allowed():
+    deck, top = texts("loop")
+    for card in ("Ctop_vg_vdd vg vdd 1.5f", "Ctop_a_b a b -0.2f", "Ctop_b_vss b 0 3f",
+                 "Ctop_vg_trim5 vg t5 0.1f", "Ctop_vg_inner vg 0 2f"):
+        assert differences(with_load(deck, card), top, *BENCHES["loop"]) == []
+
+
+def test_wrong_generated_loads_fail():
+    deck, top = texts("loop")
+    for card, nodes in (("Ctop_vcas_vdd vcas vdd 1f", ("vcas", "vdd")),
+                        ("Ctop_vg_x vg x 1f", ("vg", "x")),
+                        ("Ctop_vg_qa vg qa 1f", ("vg", "qa")),
+                        ("Ctop_vg_vg vg vg 1f", ("vg", "vg"))):
+        found = differences(with_load(deck, card), top, *BENCHES["loop"])
+        assert found == [f"load {card.split()[0].lower()} is on {nodes}, not from vg, a or b "
+                         "to a net of the copy"]
+    outside = swap_line(deck, "xcvg", lambda w: " ".join(w) + "\nCtop_vg_vdd vg vdd 1f")
+    assert differences(outside, top, *BENCHES["loop"]) == ["ctop_vg_vdd is not in the top cell"]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda d: d.replace(top_loads.BEGIN + "\n", ""),
+    lambda d: d.replace(top_loads.END + "\n", ""),
+    lambda d: with_load(d, "Rtop_vg_vdd vg vdd 1k"),
+    lambda d: with_load(d, "Ctop_vg_vdd vg vdd"),
+    lambda d: with_load(d, "Ctop_vg_vdd vg vdd 1f\nCtop_vg_vdd vg vdd 2f"),
+])
+def test_garbled_generated_loads_fail(garble):
+    deck, top = texts("loop")
+    with pytest.raises(WiringError):
+        differences(garble(deck), top, *BENCHES["loop"])
+
+
+def test_loads_in_op_fail():
+    deck, top = texts("op")
+    marked = swap_line(deck, "xcvg", lambda w: " ".join(w) + "\n"
+                       + "\n".join([top_loads.BEGIN, "Ctop_vg_vdd vg vdd 1f", top_loads.END]))
+    with pytest.raises(WiringError):
+        differences(marked, top, *BENCHES["op"])
 
 
 @pytest.mark.parametrize("bench", BENCHES)
 def test_probe_faults_fail(bench):
     deck, top = texts(bench)
-    rewire, probes = BENCHES[bench]
+    rewire, probes, takes_loads = BENCHES[bench]
     name = sorted(probes)[-1]
     reverse = lambda w: " ".join([w[0], w[2], w[1]] + w[3:])
-    found = differences(swap_line(deck, name, reverse), top, rewire, probes)
+    found = differences(swap_line(deck, name, reverse), top, rewire, probes, takes_loads)
     assert len(found) == 1 and found[0].startswith(f"probe {name} is")
-    found = differences(swap_line(deck, name, lambda w: None), top, rewire, probes)
+    found = differences(swap_line(deck, name, lambda w: None), top, rewire, probes, takes_loads)
     assert found == [f"probe {name} missing"]
     offset = lambda w: " ".join(w[:3] + ["dc", "1m"])
-    found = differences(swap_line(deck, name, offset), top, rewire, probes)
+    found = differences(swap_line(deck, name, offset), top, rewire, probes, takes_loads)
     assert len(found) == 1 and found[0].startswith(f"probe {name} is")
 
 

@@ -183,6 +183,7 @@ make crossings   # the crossings run, outside CI (about 12 minutes)
 make sweeps      # outside CI: model records, every code in 1 C steps, noise, block mismatch
 make ramps       # outside CI: supply ramps of 1 us, 10 us and 1 ms into doc/startup.md (about 3 minutes)
 make plot        # doc/img/core.png from the GDS
+make top-loads   # the drawn top's own loads of vg, a and b into benches/loop.sp
 python3 -m nutrex.trim 9.71   # production trim: the code for a reading of outa in uA
 ```
 
@@ -204,7 +205,8 @@ patch, numpy, pytest, gdstk, matplotlib) and calls `make` and `make test`.
 - benches/: plain decks (*.sp), command benches (accuracy.py, trim.py, model.py) and post
   scripts. ramps.sp runs only under `make ramps`, and no row judges it.
 - design/: gmid.py (gm/ID tables), ztc_sizing.py (FBB-ZTC sizing), gen_arrays.py,
-  tceff_scan.py (TCeff on the model with k and the resistor's body share scaled).
+  tceff_scan.py (TCeff on the model with k and the resistor's body share scaled), top_loads.py
+  (the drawn top's own capacitance of vg, a and b in the loop bench's copy of the top wiring).
 - nutrex/: trim.py (the production trim), model.py (the model of the output current),
   measure.py (bench measurements), spice.py and bench.py (how commands run ngspice).
 - signoff/: nutrex.limits.toml (the locked copy), nutrex.toml, one analog configuration a drawn
