@@ -28,6 +28,8 @@ LUMPED = ("* Capacitance to nets inside a leaf goes to ground, since the deck ca
 # rounding to 0.001 fF; 0.01 fF is ten steps of it, and less than a micron of the narrowest strap.
 TOLERANCE = 0.01e-15
 
+# Magic names a net that has no label by its place, and the flat top renames a leaf's such net
+UNLABELLED = re.compile(r"net(_\d+)+")
 _VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.I)
 
 
@@ -140,8 +142,23 @@ def leaf_pairs(text: str, cell: str, nodes: list[str]) -> dict[tuple[str, str], 
     return pairs(capacitors(text, cell), name)
 
 
-def top_names(text: str, ports, instances) -> tuple[dict[str, str], list[str]]:
-    """({node: net of the copy, GROUND or INSIDE}, problems) of the top's extracted netlist."""
+def unlabelled(leaf_texts: dict[str, str], instances) -> int:
+    """How many nets without a label the leaves bring into the top, counted by instance."""
+    count = 0
+    for cell, nodes in instances.values():
+        if cell not in leaf_texts:
+            raise MeasureError(f"no extracted netlist of {cell}")
+        ports, cards = body(leaf_texts[cell], cell)
+        inner = {n for words in cards for n in card_nodes(words)} - set(ports)
+        count += sum(1 for n in inner if UNLABELLED.fullmatch(n))
+    return count
+
+
+def top_names(text: str, ports, instances, expected: int) -> tuple[dict[str, str], list[str]]:
+    """({node: net of the copy, GROUND or INSIDE}, problems) of the top's extracted netlist.
+
+    A net without a label is inside a leaf while the top has as many as the leaves, expected.
+    """
     found, cards = body(text, TOP)
     problems = []
     if found != ports:
@@ -157,26 +174,28 @@ def top_names(text: str, ports, instances) -> tuple[dict[str, str], list[str]]:
                 names[node] = node
             elif node in ground:
                 names[node] = GROUND
-            elif node.startswith(prefixes):
+            elif node.startswith(prefixes) or UNLABELLED.fullmatch(node):
                 names[node] = INSIDE
             elif node not in names:
                 names[node] = node
                 problems.append(f"{node} is a top-level net that the copy lacks")
     for net in sorted(inner_nets(ports, instances) - seen):
         problems.append(f"{net} is not in the top's extraction")
+    count = sum(1 for n in seen if UNLABELLED.fullmatch(n))
+    if count != expected:
+        problems.append(f"the top has {count} nets without a label, its leaves {expected}")
     return names, problems
 
 
 def loads(top_text: str, wiring_text: str, leaf_texts: dict[str, str]) -> dict[tuple[str, str], float]:
     """The top's capacitance of each loaded net less the sum of the leaves' own."""
     ports, instances = wiring(wiring_text)
-    names, problems = top_names(top_text, ports, instances)
+    expected = unlabelled(leaf_texts, instances)
+    names, problems = top_names(top_text, ports, instances, expected)
     if problems:
         raise MeasureError("; ".join(problems))
     total = pairs(capacitors(top_text, TOP), names.__getitem__)
-    for inst, (cell, nodes) in instances.items():
-        if cell not in leaf_texts:
-            raise MeasureError(f"no extracted netlist of {cell}")
+    for cell, nodes in instances.values():
         for pair, farads in leaf_pairs(leaf_texts[cell], cell, nodes).items():
             total[pair] = total.get(pair, 0.0) - farads
     return dict(sorted(total.items(), key=lambda kv: (LOADED.index(kv[0][0]), kv[0][1])))

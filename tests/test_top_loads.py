@@ -27,7 +27,7 @@ def swap(text, old, new):
 
 def test_known_loads():
     got = loads(*case())
-    want = {("vg", "inner"): -0.5, ("vg", "trim3"): 1.25, ("vg", "vcas"): 1.0,
+    want = {("vg", "inner"): -0.4, ("vg", "trim3"): 1.25, ("vg", "vcas"): 1.0,
             ("vg", "vdd"): -0.5, ("vg", "vss"): 2.0, ("a", "b"): 0.3, ("a", "outa"): 0.2,
             ("b", "vss"): 0.0}
     assert list(got) == list(want)
@@ -41,7 +41,7 @@ def test_known_lines():
     assert cards == ["Ctop_vg_trim3 vg t3 1.250f", "Ctop_vg_vcas vg vcas 1.000f",
                      "Ctop_vg_vdd vg vdd -0.500f", "Ctop_vg_vss vg 0 2.000f",
                      "Ctop_a_b a b 0.300f", "Ctop_a_outa a outa 0.200f",
-                     "Ctop_vg_inner vg 0 -0.500f"]
+                     "Ctop_vg_inner vg 0 -0.400f"]
     assert lines[0] == top_loads.BEGIN and lines[-1] == top_loads.END
     assert lines.index(top_loads.LUMPED) == len(lines) - 3
 
@@ -83,6 +83,9 @@ def test_dropped_and_extra_nets_fail():
     extra = swap(top, "Cw9 vcas vg", "Cw10 vg strap 1e-15\nCw9 vcas vg")
     with pytest.raises(MeasureError, match="strap is a top-level net that the copy lacks"):
         loads(extra, wiring, leaves)
+    strap = swap(top, "Cw9 vcas vg", "Cw11 vg net_3_1 1e-15\nCw9 vcas vg")
+    with pytest.raises(MeasureError, match="the top has 2 nets without a label, its leaves 1"):
+        loads(strap, wiring, leaves)
     ports = swap(top, ".subckt nutrex vdd vss outa", ".subckt nutrex vss vdd outa")
     with pytest.raises(MeasureError, match="ports"):
         loads(ports, wiring, leaves)
@@ -169,7 +172,10 @@ def test_loop_loads_equal_the_drawn_top():
     extract("signoff/nutrex.toml", *cells)
     built = ROOT / "build" / "extracted"
     ports, instances = top_loads.wiring(wiring.read_text())
-    _, problems = top_loads.top_names((built / "nutrex.spice").read_text(), ports, instances)
+    leaves = {cell: (built / f"{cell}.spice").read_text() for cell in cells}
+    expected = top_loads.unlabelled(leaves, instances)
+    _, problems = top_loads.top_names((built / "nutrex.spice").read_text(), ports, instances,
+                                      expected)
     assert problems == []
     assert top_loads.inner_nets(ports, instances) == {"vg", "a", "b", "vcas", "vbn", "sa", "sb"}
     lines = generate(built / "nutrex.spice", built, wiring)

@@ -304,30 +304,30 @@ def with_load(deck, card):
 
 def test_generated_loads_allowed():
     deck, top = texts("loop")
-    for card in ("Ctop_vg_vdd vg vdd 1.5f", "Ctop_a_b a b -0.2f", "Ctop_b_vss b 0 3f",
-                 "Ctop_vg_trim5 vg t5 0.1f", "Ctop_vg_inner vg 0 2f"):
+    for card in ("Cextra_one vg vdd 1.5f", "Cextra_two a b -0.2f", "Cextra_three b 0 3f",
+                 "Cextra_four vg t5 0.1f"):
         assert differences(with_load(deck, card), top, *BENCHES["loop"]) == []
 
 
 def test_wrong_generated_loads_fail():
     deck, top = texts("loop")
-    for card, nodes in (("Ctop_vcas_vdd vcas vdd 1f", ("vcas", "vdd")),
-                        ("Ctop_vg_x vg x 1f", ("vg", "x")),
-                        ("Ctop_vg_qa vg qa 1f", ("vg", "qa")),
-                        ("Ctop_vg_vg vg vg 1f", ("vg", "vg"))):
+    for card, nodes in (("Cextra_vcas vcas vdd 1f", ("vcas", "vdd")),
+                        ("Cextra_x vg x 1f", ("vg", "x")),
+                        ("Cextra_qa vg qa 1f", ("vg", "qa")),
+                        ("Cextra_vg vg vg 1f", ("vg", "vg"))):
         found = differences(with_load(deck, card), top, *BENCHES["loop"])
         assert found == [f"load {card.split()[0].lower()} is on {nodes}, not from vg, a or b "
                          "to a net of the copy"]
-    outside = swap_line(deck, "xcvg", lambda w: " ".join(w) + "\nCtop_vg_vdd vg vdd 1f")
-    assert differences(outside, top, *BENCHES["loop"]) == ["ctop_vg_vdd is not in the top cell"]
+    outside = swap_line(deck, "xcvg", lambda w: " ".join(w) + "\nCextra vg vdd 1f")
+    assert differences(outside, top, *BENCHES["loop"]) == ["cextra is not in the top cell"]
 
 
 @pytest.mark.parametrize("garble", [
     lambda d: d.replace(top_loads.BEGIN + "\n", ""),
     lambda d: d.replace(top_loads.END + "\n", ""),
-    lambda d: with_load(d, "Rtop_vg_vdd vg vdd 1k"),
-    lambda d: with_load(d, "Ctop_vg_vdd vg vdd"),
-    lambda d: with_load(d, "Ctop_vg_vdd vg vdd 1f\nCtop_vg_vdd vg vdd 2f"),
+    lambda d: with_load(d, "Rextra vg vdd 1k"),
+    lambda d: with_load(d, "Cextra vg vdd"),
+    lambda d: with_load(d, "Cextra vg vdd 1f\nCextra vg vdd 2f"),
 ])
 def test_garbled_generated_loads_fail(garble):
     deck, top = texts("loop")
@@ -338,7 +338,7 @@ def test_garbled_generated_loads_fail(garble):
 def test_loads_in_op_fail():
     deck, top = texts("op")
     marked = swap_line(deck, "xcvg", lambda w: " ".join(w) + "\n"
-                       + "\n".join([top_loads.BEGIN, "Ctop_vg_vdd vg vdd 1f", top_loads.END]))
+                       + "\n".join([top_loads.BEGIN, "Cextra vg vdd 1f", top_loads.END]))
     with pytest.raises(WiringError):
         differences(marked, top, *BENCHES["op"])
 
