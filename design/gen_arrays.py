@@ -24,10 +24,11 @@ OUT_CASC = 2               # 10 uA an output
 BITS = 6
 
 # neutralizers, cap_mim_m3_1 from vdd to a and b
-# The supply ripple drives about 30 fF of trim rail on sa and sb to vss, and the loop takes that
-# current for a change in the branch current. Each plate gives the same current back to a or b,
-# so its size follows the rail's capacitance to vss (3.75 um: 30.4 fF).
-NEUTRAL_SIDE = 3.75
+# The supply ripple drives the trim rails' capacitance to vss on sa and sb, and the loop takes that
+# current for a change in the branch current. Each plate gives a like current back to a or b. Of
+# equal sizes from none to 3.75 um, 1.5 um (5.5 fF) gives the best psrr at the worst corner.
+NEUTRAL_SIDE = 1.5
+RAIL_TO_VSS = {"sa": 4.8, "sb": 2.9}    # fF, extracted macro
 
 # reference resistor, res_high_po in series
 # l = 2 um leaves the heads 29 % of R, so alpha_R is +360 ppm/K (design/ztc_sizing.py)
@@ -76,7 +77,8 @@ def mirror() -> str:
     out.append("* neutralizers of the sa and sb rails, top plates on a and b")
     for name, node, rail in (("NA", "a", "sa"), ("NB", "b", "sb")):
         out.append(f"XC{name} {node} vdd sky130_fd_pr__cap_mim_m3_1 w={NEUTRAL_SIDE:g} "
-                   f"l={NEUTRAL_SIDE:g}   $ 30 fF, as the {rail} rail to vss")
+                   f"l={NEUTRAL_SIDE:g}   $ 5.5 fF against the {rail} rail's "
+                   f"{RAIL_TO_VSS[rail]:g} fF to vss")
     out.append(".ends nutrex_mirror")
     return "\n".join(out) + "\n"
 

@@ -26,8 +26,11 @@ TRACK_BOTTOM = 10.4
 STRAP_WIDTH = 0.4
 STRAP_PITCH = 0.8
 
-# neutralizing plates of 3.75 um
-PLATE = 3.75
+# neutralizing plates of 1.5 um (5.5 fF)
+# The plates give back the ripple current of the trim rails' 4.8 and 2.9 fF to vss on sa and sb
+# in the extracted macro. Of equal sizes from none to 3.75 um, 1.5 um gives the best psrr at the
+# worst corner.
+PLATE = 1.5
 PLATE_CONTACT = 1.0
 # Keep capm 1.65 um from the centre of the drain line: the drain's met3 pad needs 1.34 um to
 # capm and 1.2 um to the bottom plate (capm.11, capm.2b).
@@ -101,8 +104,8 @@ def neutralizer(cell, centre, side, bottom, rail):
     via2 and via3 near its pin, bottom plate down to the met1 vdd rail (y0, y1) below it."""
     capm = devices.outward(centre, side, PLATE_GAP, PLATE_GAP + PLATE)
     edge = "right" if side < 0 else "left"
-    _, band = devices.cap_mim_m3_1(cell, capm[0], bottom, PLATE, PLATE, PLATE_CONTACT, edge,
-                                   cover=False)
+    _, band = devices.cap_mim_m3_1(cell, capm[0], bottom, PLATE, PLATE,
+                                   min(PLATE_CONTACT, PLATE - 0.3), edge, cover=False)
 
     # top plate: met4 from the via3 band to a via2 and via3 pad on the drain line
     level = bottom + 0.6
@@ -114,7 +117,7 @@ def neutralizer(cell, centre, side, bottom, rail):
     devices.box(cell, "met4", near, level, far, level + 0.4)
 
     # bottom plate: the vdd rail up to met3 and on to the plate
-    column = devices.outward(centre, side, PLATE_GAP + 1.5, PLATE_GAP + 2.5)
+    column = devices.outward(centre, side, PLATE_GAP + PLATE - 0.8, PLATE_GAP + PLATE + 0.2)
     devices.via_stack(cell, column[0], rail[0], column[1], rail[1], "met1", "met3")
     devices.box(cell, "met3", column[0], rail[0], column[1], bottom)
 
