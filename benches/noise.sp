@@ -34,8 +34,6 @@ Xdut vdd 0 outa outb t0 t1 t2 t3 t4 t5 nutrex
 * KLU has no noise analysis: the sparse solver runs it.
 .option sparse
 
-* The nodeset is only a first guess at the working point: it spares the op its gmin stepping.
-.nodeset v(xdut.vg)={vdd-1.12} v(xdut.a)=0.69 v(xdut.b)=0.69
 .control
 op
 let iop_ua = i(Vsense)*1e6

@@ -27,8 +27,6 @@ Rob outb qb 100
 
 Xdut vdd 0 outa outb t0 t1 t2 t3 t4 t5 nutrex
 
-* The nodeset is only a first guess at the working point: it spares the op its gmin stepping.
-.nodeset v(xdut.vg)={vdd-1.12} v(xdut.a)=0.69 v(xdut.b)=0.69
 .control
 save i(Voa) v(vdd)
 op

@@ -2,15 +2,17 @@ Design review
 =============
 
 The table has one row for each case found in the plan. J, O1–O5, L1–L5 and B1–B5 come from
-its first reading, S1–S4 from its second, R1–R4 from revision 2 and R5–R9 from revision 3. Severity is high where the
+its first reading, S1–S4 from its second, R1–R4 from revision 2 and R5–R9 from revision 3. K7 is
+risk 7 of the plan, the budget that revision 3 gives the drawn top. Severity is high where the
 case breaks a locked row or stops the part, medium where it spends a budget or hides a fault from
 a bench, low where it only spends a margin.
 
-Figures are from ``signoff run signoff/nutrex.toml`` of 2026-12-25, with every leaf cell
-extracted from its layout with capacitance, unless the row names another run.
-Three figures given without corners are at tt, ss_cold and ff_hot in that order.
-``make sizing`` computes the ideal loop from the kit's models, and ``make crossings`` runs
-outside CI on the schematic.
+Figures are from ``signoff run signoff/nutrex.toml`` of 2026-12-25, with the drawn macro and its
+eight leaf cells extracted from their layouts with capacitance, unless the row names another run.
+Every bench that instantiates the macro runs its flat extraction, and the loop bench runs the
+extracted leaves with the drawn top's own loads (R8). Three figures given without corners are at
+tt, ss_cold and ff_hot in that order. ``make sizing`` computes the ideal loop from the kit's
+models, and ``make crossings`` runs outside CI on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +56,7 @@ outside CI on the schematic.
      - The start-up senses a PMOS copy of the branch current on vg through its own cascode on
        vcas and feeds vbn until that copy passes about 0.4 of its working value (doc/failures.md,
        notes 5 and 20).
-     - startup gives the worst t_settle over codes 0, 32 and 63 as 13.02, 13.16 and 14.19 µs
+     - startup gives the worst t_settle over codes 0, 32 and 63 as 13.01, 13.16 and 14.22 µs
        against 20 µs, inside the 15 µs design target.
    * - O4
      - A start-up or supply bench passes a core that never started.
@@ -70,9 +72,9 @@ outside CI on the schematic.
      - medium
      - Mirror fingers are pfet_01v8 0.42/10 µm at gm/ID 7.9, and one finger is two trim units
        (S3).
-     - loop gives the gate line at code 63 as 35.04, 38.31 and 31.83 pF, nutrex_cvg's five
+     - loop gives the gate line at code 63 as 35.01, 38.28 and 31.80 pF, nutrex_cvg's five
        plates (25 pF at tt, with the cap corner at ss_cold and ff_hot) included. output_match
-       gives 0.2957 % σ at tt over 50 samples, against 0.5 %.
+       gives 0.2561 % σ at tt over 50 samples, against 0.5 %.
    * - L1
      - The junction is worst at ss, res low, 1.98 V, 105 °C, outside the locked corners.
      - high
@@ -101,8 +103,8 @@ outside CI on the schematic.
      - Code 0 or 63 hides an instability or a failed start-up that code 32 does not show.
      - medium
      - loop, startup and function run codes 0, 32 and 63 and print the worst.
-     - loop is worst at code 0 at tt and ss_cold and at code 63 at ff_hot, with 77.74°, 73.21°
-       and 83.34° against 55°. startup is worst at code 63 at every corner (O3, doc/results.md).
+     - loop is worst at code 32 at tt, at code 0 at ss_cold and at code 63 at ff_hot, with
+       78.24°, 74.48° and 83.41° against 55°. startup is worst at code 63 at every corner (O3, doc/results.md).
    * - L5
      - A model fitted at 27 °C alone, or on α1 alone, misses the sweep's ends by more than 1 %.
      - medium
@@ -140,7 +142,7 @@ outside CI on the schematic.
      - Unit mismatch and the V_GS shift with code make the trim law itself err.
      - medium
      - One trim unit is half a mirror finger of the same size, the LSB two fingers in series.
-     - trim over 30 samples gives 0.519, 0.616 and 0.444 % against 1 %.
+     - trim over 30 samples gives 0.6594, 0.5449 and 0.487 % against 1 %.
    * - B5
      - A two-stage OTA with an lvt input and ≥ 75 µS of second-stage g_m does not fit 4 µA.
      - low
@@ -218,8 +220,8 @@ outside CI on the schematic.
        ss_cold, code 0, with C_b ≤ 0.55 pF. The pair is 32/2 µm a side on a 2.8 µA tail, and
        nutrex_cvg's 25 pF sets the dominant pole (doc/failures.md, notes 7 and 19).
      - loop gives f_u over codes 0, 32 and 63 as 262–341, 366–499 and 106–134 kHz, 105.6 kHz at
-       ff_hot, code 63. At ss_cold, code 0, its node-b probe gives C_b = 0.215 pF and
-       f_b = 4.93 MHz, so f_u is 0.10 f_b. The phase margin is 73.21° at least.
+       ff_hot, code 63. At ss_cold, code 0, its node-b probe gives C_b = 0.174 pF and
+       f_b = 6.30 MHz, so f_u is 0.08 f_b. The phase margin is 74.48° at least.
    * - R6
      - The trim switches leak 20 nA into vg at ff_hot, which a one-stage OTA carries as an
        input error of about 0.7 mV.
@@ -235,7 +237,7 @@ outside CI on the schematic.
      - The kick pulls vcas down too, through a 0.42/1 µm pull-down beside the 0.42/4 µm one on
        vg. The startup bench prints the peak of outa over its final value, and ``make ramps``
        runs 1 µs, 10 µs and 1 ms supply ramps (doc/failures.md, note 20).
-     - startup gives the peak over final as at most 1.528, 1.462 and 1.173. ``make ramps`` on
+     - startup gives the peak over final as at most 1.528, 1.456 and 1.179. ``make ramps`` on
        the extracted cells meets peak ≤ 2 and t_settle ≤ 15 µs in all 27 cases, with peaks of at
        most 1.646 (doc/startup.md). Open: the pull takes V_SG 102 to 131 mV past its release
        point on the schematic, not the 50 mV asked, since the delay of the sense and the
@@ -244,11 +246,15 @@ outside CI on the schematic.
      - Once the top is drawn, the OTA's output and vg are one net, so the loop bench's copy of
        the top must carry nutrex_cvg and the drawn top's own capacitance of vg, a and b.
      - medium
-     - The copy carries nutrex_cvg and the top's wire estimates of 120 fF from vg to vdd and
-       30 fF from vg to vss, and tests/test_wiring.py fails when its instances or loads differ
-       from ip/nutrex.spice. Open: the top is not drawn yet, so no extracted capacitance exists
-       to compare with.
-     - tests/test_wiring.py and loop at three corners (R5).
+     - The copy wires the extracted leaves, nutrex_cvg included, as ip/nutrex.spice does, and
+       adds the drawn top's own capacitance of vg, a and b: the macro's flat extraction less
+       the leaves' own, written into benches/loop.sp by design/top_loads.py (``make top-loads``).
+       It gives vg 102.1 fF to vdd and 18.2 fF to vss, a 2.8 fF and b 4.4 fF to vss, and 3.3 fF
+       between a and b.
+     - tests/test_top_loads.py extracts the macro and the leaves with ``signoff extract`` and
+       fails when the top's inner nets are not the copy's or a load differs by more than
+       0.01 fF, and tests/test_wiring.py when the copy's instances differ from ip/nutrex.spice.
+       loop gives 78.24°, 74.48° and 83.41° (R5).
    * - R9
      - An OTA with T0 of 40 dB lets a supply step move vg against its output resistance, about
        4 %/V at the output.
@@ -259,12 +265,22 @@ outside CI on the schematic.
        supply_sensitivity gives 0.192, 0.400 and 0.119 %/V against 1 %/V, and
        ``signoff sim signoff/nutrex.toml supply --corner tt,ss_cold,ff_hot`` gives 16.52, 15.80
        and 18.61 µA.
+   * - K7
+     - The PSRR row rests on a divider of about 400:1 between the gate line's capacitance to
+       vdd and to vss, which a strap over bare substrate, the trim switches' junctions or the
+       OTA's output can spend.
+     - medium
+     - C(vg→vss) ≤ 60 fF on the drawn macro, extracted. The gate line runs on met4 over met3
+       vdd sheets from each leaf's pin to one bus along the macro's bottom edge and onto
+       nutrex_cvg's spine.
+     - The row gate_line_to_vss of ``signoff run signoff/nutrex_macro.toml`` gives 30.35 fF
+       against 60 fF, 12.1 fF of it inside the leaves. psrr gives 43.37, 42.57 and 42.47 dB
+       against the 30 dB stretch row.
 
-Four open items fall outside the cases above. The mirror's LVS merges parallel fingers and
+Three open items fall outside the cases above. The mirror's LVS merges parallel fingers and
 holds their width within 1 %, so it misses the layout fault mirror_centroid_slip. That item is a
 ``tool:`` row on signoff/pending, and the mirror_ratio row of
 ``signoff run signoff/nutrex_mirror.toml`` catches the slip (doc/failures.md, note 12). vcas
 carries 1.7 % of the supply ripple at 1 MHz at ss_cold against its 0.3 % line, a bound of the
-headroom at 1.62 V (note 18). The plates on a and b are sized to the estimated 30 fF of the trim
-rails to vss (note 7, attempt 7). Single mismatch samples of the accuracy bench reach 272 ppm/°C
+headroom at 1.62 V (note 18). Single mismatch samples of the accuracy bench reach 272 ppm/°C
 (note 21), though no row judges them.
