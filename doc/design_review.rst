@@ -113,7 +113,7 @@ models, and ``make crossings`` runs outside CI on the same netlists.
        −40 to 105 °C, the OTA's offset and the mirror's ratios every 5 °C, each from block runs
        of the model bench at the same corner with the core extracted.
      - model_agreement gives 0.0009, 0.0009 and 0.0008 % against 1 %. The fault replica_on_a
-       (the replica wired to a in the top cell, which no block bench sees) moves it to 24.8,
+       (the replica's ring strapped to a in the drawn top, which no block bench sees) moves it to 24.8,
        29.2 and 20.6 %. tests/test_model.py checks the loop, the resistor law and the agreement measure
        on known answers.
    * - B1
@@ -238,8 +238,8 @@ models, and ``make crossings`` runs outside CI on the same netlists.
        vg. The startup bench prints the peak of outa over its final value, and ``make ramps``
        runs 1 µs, 10 µs and 1 ms supply ramps (doc/failures.md, note 20).
      - startup gives the peak over final as at most 1.528, 1.456 and 1.179. ``make ramps`` on
-       the extracted cells meets peak ≤ 2 and t_settle ≤ 15 µs in all 27 cases, with peaks of at
-       most 1.646 (doc/startup.md). Open: the pull takes V_SG 102 to 131 mV past its release
+       the extracted macro meets peak ≤ 2 and t_settle ≤ 15 µs in all 27 cases, with peaks of at
+       most 1.635 (doc/startup.md). Open: the pull takes V_SG 102 to 131 mV past its release
        point on the schematic, not the 50 mV asked, since the delay of the sense and the
        inverter sets most of it.
    * - R8

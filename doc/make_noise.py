@@ -13,7 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from nutrex.measure import MeasureError, integrated_rms, read_wrdata  # noqa: E402
-from run_folder import LIMITS, RunError, cell_views, check_corner, locked_corners  # noqa: E402
+from run_folder import (LIMITS, RunError, cell_views, check_corner, locked_corners, names,  # noqa: E402
+                        netlist_words)
 
 OUT = ROOT / "doc" / "noise.md"
 PLOT = ROOT / "doc" / "img" / "noise.png"
@@ -95,18 +96,12 @@ def read_run(folder: Path, corners: dict) -> dict:
             "finished": (folder / "run.log").stat().st_mtime}
 
 
-def names(cells: list[str]) -> str:
-    return cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + " and " + cells[-1]
-
-
 def page(runs: list[dict], out_path: Path, plot_path: Path) -> str:
     views = {(tuple(run["extracted"]), tuple(run["schematic"])) for run in runs}
     if len(views) != 1:
         raise RunError("the runs do not simulate the same netlists")
     extracted, schematic = (list(v) for v in views.pop())
-    netlist = " and ".join(part for part in (
-        f"{names(extracted)} extracted from their layouts" if extracted else "",
-        f"{names(schematic)} as schematics" if schematic else "") if part)
+    netlist = netlist_words(extracted, schematic)
     finished = datetime.datetime.fromtimestamp(max(run["finished"] for run in runs),
                                                datetime.timezone.utc)
     folders = ", ".join(shown(run["folder"]) for run in runs)

@@ -7,7 +7,8 @@ import re
 import sys
 from pathlib import Path
 
-from run_folder import LIMITS, RunError, cell_views, check_corner, locked_corners
+from run_folder import (LIMITS, RunError, cell_views, check_corner, locked_corners,
+                        netlist_words)
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "doc" / "startup.md"
@@ -122,11 +123,6 @@ def read_run(run: Path) -> dict:
             "finished": datetime.datetime.fromtimestamp(max(finished), datetime.timezone.utc)}
 
 
-def names(cells) -> str:
-    cells = list(cells)
-    return cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + " and " + cells[-1]
-
-
 def ramp_text(ramp_us: float) -> str:
     return f"{fmt(ramp_us / 1000.0)} ms" if ramp_us >= 1000.0 else f"{fmt(ramp_us)} µs"
 
@@ -137,9 +133,7 @@ def cell(value) -> str:
 
 def page(data: dict, command: str) -> str:
     extracted, schematic = data["extracted"], data["schematic"]
-    netlist = " and ".join(part for part in (
-        f"{names(extracted)} extracted from their layouts" if extracted else "",
-        f"{names(schematic)} as schematics" if schematic else "") if part)
+    netlist = netlist_words(extracted, schematic)
     rows = data["rows"]
     missed = [row for row in rows if row["misses"]]
     out = [

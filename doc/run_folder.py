@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "nutrex.limits.toml"
 HEADER = re.compile(r"^\* run at (\w+), ([-+\d.]+) V, ([-+\d.]+) C(?:, res (\w+), cap (\w+))?\s*$")
-CELL = re.compile(r"^\* (nutrex_\w+)(, extracted by Magic)?\s*$")
+CELL = re.compile(r"^\* (nutrex(?:_\w+)?)(, extracted by Magic)?\s*$")
 
 
 class RunError(ValueError):
@@ -54,3 +54,18 @@ def cell_views(folder: Path) -> tuple[tuple, tuple]:
     if not extracted and not schematic:
         raise RunError(f"{path} names no cell")
     return tuple(extracted), tuple(schematic)
+
+
+def names(cells) -> str:
+    cells = list(cells)
+    return cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + " and " + cells[-1]
+
+
+def netlist_words(extracted, schematic) -> str:
+    """How a record names its netlists, e.g. 'nutrex extracted from its layout'."""
+    extracted, schematic = list(extracted), list(schematic)
+    own = "its layout" if len(extracted) == 1 else "their layouts"
+    return " and ".join(part for part in (
+        f"{names(extracted)} extracted from {own}" if extracted else "",
+        f"{names(schematic)} as {'a schematic' if len(schematic) == 1 else 'schematics'}"
+        if schematic else "") if part)

@@ -243,7 +243,8 @@ installs the rest (make, patch, numpy, pytest, gdstk, matplotlib) and calls `mak
   The scripts came from one file, and each cell's GDS stayed the same after the split, compared
   as order-free sets of polygons (layer, datatype, points) and labels.
 - benches/: plain decks (*.sp), command benches (accuracy.py, trim.py, model.py, and wiring.py,
-  which reads the macro's extracted capacitance) and post scripts. ramps.sp runs only under `make ramps`, and no row judges it.
+  which reads the macro's extracted capacitance) and post scripts. ramps.sp runs only under
+  `make ramps`, and no row judges it.
 - design/: gmid.py (gm/ID tables), ztc_sizing.py (FBB-ZTC sizing), gen_arrays.py,
   tceff_scan.py (TCeff on the model with k and the resistor's body share scaled), top_loads.py
   (the drawn top's own capacitance of vg, a and b in the loop bench's copy of the top wiring).

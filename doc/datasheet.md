@@ -56,7 +56,9 @@ the cascode bias low until a copy of the branch current passes about 0.4 of its 
 
 ## Characteristics
 
-Every row of the specification at each corner, with the netlists it was judged on. tt is
+Every row of the specification at each corner, with the netlists it was judged on: the drawn
+macro's flat extraction, or for the phase margin its extracted leaves with the drawn top's own
+loads, since the loop is broken inside the macro. tt is
 1.8 V and 27 °C, ss_cold is ss with res and cap high at 1.62 V and −40 °C, and ff_hot is ff with
 res and cap low at 1.98 V and 105 °C. The accuracy, tceff and supply rows sweep 1.62 to 1.98 V,
 −40 to 105 °C and both outputs at 0.2 and 1.1 V inside each process corner after one trim at
@@ -158,15 +160,18 @@ about 0.4 of its working value, the start-up cell pulls vg and vcas low and feed
 and once released it draws 0.29 µA at tt
 (`signoff sim signoff/nutrex.toml op --corner tt --schematic`). On a 10 µs ramp outa settles within 1 % in 14.2 µs at worst,
 with a peak of 1.53 times its final value (startup in the table above). Ramps of 1 µs and 1 ms
-at the three corners and codes 0, 32 and 63 keep the peak within 1.65 times the final value
-(doc/startup.md, `make ramps`, extracted cells).
+at the three corners and codes 0, 32 and 63 keep the peak within 1.64 times the final value
+(doc/startup.md, `make ramps`, extracted macro).
 
 ## Supply rejection
 
 A 25 pF capacitor from vg to vdd makes the gate line follow the supply above the loop's
-crossover, and vcas follows it through 4 pF. Ripple at 1 MHz reaches the outputs 42.4 dB down at
-ss_cold, the worst corner (psrr_1mhz in the table above), and 76 to 80 dB down at 10 Hz
-(doc/results.md).
+crossover, and vcas follows it through 4 pF. Two plates of 5.5 fF from vdd to a and b give back
+the ripple current that the supply drives into the trim rails' 4.8 and 2.9 fF to vss. Ripple at
+1 MHz reaches the outputs 42.5 dB down at ff_hot, the worst corner (psrr_1mhz in the table
+above), and 76 to 80 dB down at 10 Hz (doc/results.md). The gate line's capacitance to vss on
+the drawn macro is 30.35 fF against its budget of 60 fF, a 400th of its capacitance to vdd
+(`signoff run signoff/nutrex_macro.toml`, extracted).
 
 ## Noise
 
@@ -239,26 +244,25 @@ The plot shows the outline and name of each leaf cell and the ports beyond the m
 
 ## Layout
 
-The core is drawn with gdstk, one script a cell under layout/. Each cell is clean in Magic's and
-KLayout's DRC and matched by netgen's LVS. The heading of the results table names the cells that
-its run extracted with capacitance.
+The macro and its eight leaf cells are drawn with gdstk, one script a cell under layout/, and the
+macro places the leaves' GDS (Macro above). Each is clean in Magic's and KLayout's DRC and matched
+by netgen's LVS.
 
 | cell | width × height (µm) |
 |---|---|
 | nutrex_ztc | 31.0 × 7.6 |
 | nutrex_rref | 24.6 × 74.9 |
 | nutrex_ota | 79.8 × 104.8 |
-| nutrex_mirror | 71.2 × 66.5 |
+| nutrex_mirror | 71.2 × 64.2 |
 | nutrex_trim | 30.5 × 29.7 |
 | nutrex_bias | 53.3 × 45.5 |
 | nutrex_startup | 10.5 × 38.8 |
 | nutrex_cvg | 103.2 × 154.4 |
 
-The macro has no floorplan or outline yet.
-
-The outlines of the eight leaf cells add up to 34,800 µm². Nearly half of it is nutrex_cvg's
-25 pF, and a third of the bias cell is its 4 pF vcas plate. Both capacitors keep their wiring on
-met3 and met4, so they can sit over the PMOS arrays in the top.
+The outlines of the eight leaf cells add up to 34,700 µm², three quarters of the macro's
+45,387 µm². Nearly half of it is nutrex_cvg's 25 pF, and a third of the bias cell is its 4 pF vcas
+plate. The macro places nutrex_cvg beside the PMOS arrays rather than over them, since the
+mirror's plates and the trim cell's gate-line bar lie on its bottom plate's met3.
 
 ![the drawn core cells](img/core.png)
 

@@ -1,7 +1,8 @@
 # Design failures met, with cause and fix
 
 Each note names the run that showed it. "Schematic" means the hand-written netlists in ip/
-simulated with the kit's models, junction areas and estimated wire loads.
+simulated with the kit's models and junction areas, and until the top was drawn (note 22) with
+estimated wire loads.
 
 ## 1. Source-junction share of the ZTC branch (attempts 1 to 3)
 
@@ -60,7 +61,7 @@ simulated with the kit's models, junction areas and estimated wire loads.
 - Attempt 6: attempt 5 with the cascodes at L = 2 um (NMOS 8/2 um, lvt 32/2 um) and the lvt loads at 16/8 um, for the OTA's gain at ss_cold. The OTA's own bench gives A0 74.0, 70.5 and 76.2 dB and g_m 24.5, 26.9 and 22.6 uS. psrr is +35.2, +29.8 and +40.9 dB. The phase margin is 79.2-79.3, 76.1-76.4 and 83.8-84.2 degrees, f_u 264-344, 369-503 and 107-135 kHz, and T0 84.1-84.6, 82.3-83.0 and 79.0 dB. Start-up takes 14.9-17.1, 14.1-16.5 and 17.2-19.8 us, and the supply current is 16.5 uA at tt. Accuracy is 1.66, 1.17 and 2.04 %, TCeff 97.8, 144.1 and 152.3 ppm/C, supply sensitivity 0.192, 0.400 and 0.119 %/V, and trim with 5 samples 0.43, 0.46 and 0.40 %. V(b) - V(a) is -0.09, -0.10 and -0.10 mV, and vcas carries 0.27, 1.7 and 0.21 % of the ripple at 1 MHz. Same runs as attempt 5.
 - Attempt 7: attempt 6 with two cap_mim_m3_1 plates of 3.75 um (30.4 fF) in nutrex_mirror, from vdd to a and from vdd to b, top plates on a and b. Scratch decks of the psrr bench at ss_cold came first. With the 30 fF wires on sa and sb left out, psrr reads +37.2 dB, and with vcas held to vdd by an ideal capacitor instead, +31.8 dB. The trim rail on sa follows vdd, so the ripple drives its 30 fF to vss, and the loop takes that current for a change in the branch current. A plate from vdd to a gives the same current back to a, and b likewise (+37.4 dB with ideal 30 fF plates). Plates of 3, 3.5, 4 and 4.5 um give +35.1, +37.9, +42.0 and +44.4 dB at ss_cold. The larger ones overcancel (V(b) - V(a) rises from 8.4 to 21.5 mV for each volt of ripple) and make up for vcas at that corner alone, so the plates are sized to the rail. With the plates, MPC at L = 9, 9.5 and 11 um instead of 10 um gives +39.4, +39.7 and +39.2 dB at ss_cold, so nutrex_bias keeps its sizes. psrr is +43.2, +39.8 and +43.4 dB at tt, ss_cold and ff_hot. The phase margin is 78.8-78.9, 75.1-75.7 and 83.7-84.2 degrees, f_u 264-344, 369-502 and 107-135 kHz, and T0 84.1-84.6, 82.3-83.0 and 79.0 dB. The supply current is 16.5 uA at tt. Accuracy is 1.66, 1.17 and 2.04 %, TCeff 97.8, 144.1 and 152.3 ppm/C, supply sensitivity 0.192, 0.400 and 0.119 %/V, and trim with 5 samples 0.41, 0.44 and 0.45 %. At 1 MHz vg carries 0.061, 0.061 and 0.081 % of the ripple as V_SG, vcas 0.26, 1.73 and 0.22 %, and V(b) - V(a) is 3.0, 10.4 and 0.7 mV for each volt of ripple (scratch decks of the psrr bench). The OTA is unchanged, so its A0 is that of attempt 6. Start-up was not run. Runs: `signoff sim signoff/nutrex.toml BENCH --corner C --schematic` for psrr, loop, supply and function, and with `--samples 5` for accuracy and trim.
 - Attempt 8: attempt 7 on the drawn macro, with the plates resized to its extracted rails. The flat extraction (`signoff extract signoff/nutrex_macro.toml nutrex`) gives 4.76 fF from sa to vss and 2.88 fF from sb to vss. The plates on a and b stay equal, and each size was set in layout/mirror.py and design/gen_arrays.py together and built with `make gds lef` before `signoff sim signoff/nutrex.toml psrr --corner tt,ss_cold,ff_hot -j 2`. Without plates psrr is +45.0, +39.1 and +42.8 dB at tt, ss_cold and ff_hot. Plates of 1.0, 1.25, 1.4, 1.5, 1.6, 1.75, 2.0, 2.5, 3.0 and 3.75 um (2.6 fF at the kit's 1 um least capm width, 3.9, 4.8, 5.5, 6.2, 7.3, 9.3, 14.1, 20.0 and 30.6 fF at tt) give +44.3, +43.9, +43.6, +43.4, +43.1, +42.8, +42.1, +40.5, +38.8 and +36.1 dB at tt, +40.9, +41.7, +42.2, +42.6, +42.9, +43.5, +44.2, +43.6, +40.4 and +35.4 dB at ss_cold, and +42.7, +42.6, +42.5, +42.5, +42.4, +42.3, +42.2, +41.9, +41.5 and +40.7 dB at ff_hot. tt and ff_hot fall as the plates grow, while ss_cold rises up to 2 um, where the plates make up for vcas as in attempt 7. So the worst corner is best at 1.5 um, +42.5 dB at ff_hot, against +41.7 dB at 1.25 um and +42.4 dB at 1.6 um. The vdd column of each bottom plate now stands at the plate's outer edge, since at 1.5 to 2.5 um past the gap it missed plates under 1.3 um. With 1.5 um plates the phase margin is 78.1-78.2, 74.1-74.8 and 83.4-83.8 degrees, f_u 262-341, 366-499 and 106-134 kHz and T0 84.1-84.6, 82.3-83.0 and 79.0 dB, from the loop bench's own copy of the top, which wires the leaves with each leaf's own extraction. t_settle is 11.8-13.0, 12.8-13.2 and 11.3-14.2 us with peak over final at most 1.53, 1.46 and 1.18. The output is 9.716-9.722 uA at code 32 at tt, 9.045-9.066 at ss_cold and 10.84 at ff_hot, and the supply current 16.5 uA at tt. The mirror's own ratio row gives 0.32, 0.79 and 0.21 %. Accuracy, TCeff, trim and match were not run. Runs: `signoff sim signoff/nutrex.toml BENCH --corner C` for psrr, loop, startup and function at tt, ss_cold and ff_hot and supply at tt, `signoff run signoff/nutrex_mirror.toml` and `signoff run signoff/nutrex_macro.toml`.
-- Status: attempt 8 is built and adopted. With every leaf cell extracted and the plates of attempt 7 (`signoff run signoff/nutrex.toml`) psrr was +45.9, +42.4 and +43.8 dB at tt, ss_cold and ff_hot, and every adoption margin held: phase margin 77.7, 73.2 and 83.3 degrees, t_settle 13.0, 13.2 and 14.2 us with the start-up cell of note 20, 16.5 uA of supply current at tt, accuracy 1.66, 1.17 and 2.04 %, TCeff 97.8, 144.1 and 152.3 ppm/C and trim 0.52, 0.62 and 0.44 % over 30 samples. The extracted cells read higher than the schematic's +43.2, +39.8 and +43.4 dB. On the drawn macro those plates overcancel the extracted rails' capacitance to vss. The plates of 1.5 um of attempt 8 give +43.4, +42.6 and +42.5 dB there, over the 30 dB stretch row and the 35 dB target. Accuracy, TCeff and trim have not been run with them. vcas still carries 1.7 % of the ripple at ss_cold against its 0.3 % line (note 18).
+- Status: attempt 8 is built and adopted. With every leaf cell extracted and the plates of attempt 7 (`signoff run signoff/nutrex.toml`) psrr was +45.9, +42.4 and +43.8 dB at tt, ss_cold and ff_hot, and every adoption margin held: phase margin 77.7, 73.2 and 83.3 degrees, t_settle 13.0, 13.2 and 14.2 us with the start-up cell of note 20, 16.5 uA of supply current at tt, accuracy 1.66, 1.17 and 2.04 %, TCeff 97.8, 144.1 and 152.3 ppm/C and trim 0.52, 0.62 and 0.44 % over 30 samples. The extracted cells read higher than the schematic's +43.2, +39.8 and +43.4 dB. On the drawn macro those plates overcancel the extracted rails' capacitance to vss. The plates of 1.5 um of attempt 8 give +43.4, +42.6 and +42.5 dB there, over the 30 dB stretch row and the 35 dB target, and with them `signoff run signoff/nutrex.toml` on the drawn macro gives accuracy 1.66, 1.17 and 2.05 %, TCeff 97.8, 144.1 and 152.3 ppm/C, trim 0.66, 0.54 and 0.49 % over 30 samples and output match 0.26 % sigma over 50 samples at tt. vcas still carries 1.7 % of the ripple at ss_cold against its 0.3 % line (note 18).
 
 ## 8. The dead core is not caught by the accuracy bench
 
@@ -169,3 +170,11 @@ simulated with the kit's models, junction areas and estimated wire loads.
 - Seen: over five samples a corner the error after trim is at most 2.18, 2.97 and 2.99 % at tt, ss_cold and ff_hot, inside the 4 % row, but TCeff reaches 237, 227 and 272 ppm/C, and two samples of five exceed 200 ppm/C at tt and at ff_hot. Without mismatch the same run gives 97.8, 144.1 and 152.3 ppm/C.
 - Cause: not analysed yet. The trim removes each sample's error at 27 C only, so any mismatch that moves the balance point, such as the OTA's offset, the replica's share k or the resistor's heads, reaches the slope of the output. The OTA's offset is the largest single term of outa's untrimmed spread, 2.07 mV sigma against its 1 mV budget line (doc/mismatch.md, `make mismatch`).
 - Status: open. The locked accuracy and tceff rows are judged without mismatch, and mismatch is judged by the trim and output_match rows, so no row fails. The stage-3 design was not run this way, so it is not known whether the one-stage loop changed the spread.
+
+## 22. Planted faults no longer reached the drawn macro
+
+- Run: `signoff run signoff/nutrex.toml` once the macro was listed with its layout, with the faults of stage 4.
+- Seen: dead_core_startup and dead_core_supply left startup and supply_current passing, and replica_on_a stopped the model bench at tt with `.nodeset syntax error` in its noise run, which is no catch.
+- Cause: the patches edited ip/nutrex.spice, which only LVS reads once every deck that instantiates nutrex runs the macro's flat extraction. The replica patch made that LVS fail, so the extraction named the inner nets by their places, and the noise deck's nodeset on xdut.vg, xdut.a and xdut.b named nodes that no longer existed.
+- Fix: both patches now change layout/top.py, and their fault entries rebuild the macro. dead-core.patch leaves the start-up cell unplaced, and replica-body-on-a.patch leads the strap from the ZTC cell's b ring onto the a track. The noise and psrr decks lose their nodeset, which gave the same figures without it (43.372 dB and 2.588 nA rms at tt, `signoff sim signoff/nutrex.toml psrr` and `noise --corner tt`).
+- Status: on a patched copy the start-up bench gives 60 µs, its stop time, the supply bench prints no idd_ua at tt (`signoff run signoff/nutrex.toml --only faults`), and the model bench gives model_err_pct 24.76, 29.19 and 20.62 % at tt, ss_cold and ff_hot (`signoff sim signoff/nutrex.toml model` on the patched copy).

@@ -5,34 +5,34 @@ The ramps bench (benches/ramps.sp) ramps the supply linearly from 0 V to the cor
 
 The design targets are peak/final ≤ 2 and t_settle ≤ 15 µs. t_settle is held to its target from the ramp's start for ramps shorter than the target, as the startup bench counts it, and from the ramp's end for longer ramps. Neither target is a locked row.
 
-From `make ramps` (`signoff sim signoff/nutrex.toml ramps --corner tt,ss_cold,ff_hot --at tramp=1u,10u,1m -j 2 --out build/ramps`), finished 2026-12-25 10:38 UTC, with nutrex_ztc, nutrex_rref, nutrex_ota, nutrex_mirror, nutrex_trim, nutrex_bias, nutrex_startup and nutrex_cvg extracted from their layouts.
+From `make ramps` (`signoff sim signoff/nutrex.toml ramps --corner tt,ss_cold,ff_hot --at tramp=1u,10u,1m -j 2 --out build/ramps`), finished 2026-12-25 14:35 UTC, with nutrex extracted from its layout.
 
 | corner | ramp | code | t_settle (µs) | after the ramp's end (µs) | peak/final | final (µA) | targets |
 |---|---|---|---|---|---|---|---|
-| tt | 1 µs | 0 | 5.195 | 4.195 | 1.085 | 12.88 | met |
-| tt | 1 µs | 32 | 5.932 | 4.932 | 1.374 | 9.719 | met |
-| tt | 1 µs | 63 | 6.572 | 5.572 | 1.646 | 7.862 | met |
-| tt | 10 µs | 0 | 11.83 | 1.834 | 1.06 | 12.88 | met |
-| tt | 10 µs | 32 | 12.35 | 2.348 | 1.268 | 9.719 | met |
-| tt | 10 µs | 63 | 13.02 | 3.02 | 1.528 | 7.862 | met |
+| tt | 1 µs | 0 | 5.179 | 4.179 | 1.082 | 12.88 | met |
+| tt | 1 µs | 32 | 5.916 | 4.916 | 1.371 | 9.719 | met |
+| tt | 1 µs | 63 | 6.541 | 5.541 | 1.635 | 7.862 | met |
+| tt | 10 µs | 0 | 11.82 | 1.822 | 1.059 | 12.88 | met |
+| tt | 10 µs | 32 | 12.35 | 2.354 | 1.275 | 9.719 | met |
+| tt | 10 µs | 63 | 13.01 | 3.006 | 1.528 | 7.862 | met |
 | tt | 1 ms | 0 | 810.4 | 0 | 1 | 12.88 | met |
 | tt | 1 ms | 32 | 724.9 | 0 | 1 | 9.719 | met |
 | tt | 1 ms | 63 | 765.1 | 0 | 1.03 | 7.862 | met |
-| ss_cold | 1 µs | 0 | 5.73 | 4.73 | 1.07 | 11.95 | met |
-| ss_cold | 1 µs | 32 | 5.782 | 4.782 | 1.241 | 9.058 | met |
-| ss_cold | 1 µs | 63 | 6.077 | 5.077 | 1.465 | 7.355 | met |
-| ss_cold | 10 µs | 0 | 12.82 | 2.818 | 1.068 | 11.95 | met |
-| ss_cold | 10 µs | 32 | 12.86 | 2.862 | 1.235 | 9.058 | met |
-| ss_cold | 10 µs | 63 | 13.16 | 3.159 | 1.462 | 7.355 | met |
+| ss_cold | 1 µs | 0 | 5.73 | 4.73 | 1.068 | 11.95 | met |
+| ss_cold | 1 µs | 32 | 5.793 | 4.793 | 1.242 | 9.058 | met |
+| ss_cold | 1 µs | 63 | 6.086 | 5.086 | 1.468 | 7.355 | met |
+| ss_cold | 10 µs | 0 | 12.82 | 2.819 | 1.066 | 11.95 | met |
+| ss_cold | 10 µs | 32 | 12.87 | 2.874 | 1.236 | 9.058 | met |
+| ss_cold | 10 µs | 63 | 13.16 | 3.156 | 1.456 | 7.355 | met |
 | ss_cold | 1 ms | 0 | 945.2 | 0 | 1 | 11.95 | met |
 | ss_cold | 1 ms | 32 | 843 | 0 | 1.001 | 9.058 | met |
 | ss_cold | 1 ms | 63 | 908.4 | 0 | 1.046 | 7.355 | met |
-| ff_hot | 1 µs | 0 | 4.939 | 3.939 | 1.012 | 14.37 | met |
-| ff_hot | 1 µs | 32 | 8.244 | 7.244 | 1.255 | 10.84 | met |
-| ff_hot | 1 µs | 63 | 9.615 | 8.615 | 1.52 | 8.761 | met |
-| ff_hot | 10 µs | 0 | 13.46 | 3.462 | 1 | 14.37 | met |
-| ff_hot | 10 µs | 32 | 10.64 | 0.6425 | 1.006 | 10.84 | met |
-| ff_hot | 10 µs | 63 | 14.19 | 4.192 | 1.173 | 8.761 | met |
+| ff_hot | 1 µs | 0 | 5.06 | 4.06 | 1.014 | 14.37 | met |
+| ff_hot | 1 µs | 32 | 8.221 | 7.221 | 1.259 | 10.84 | met |
+| ff_hot | 1 µs | 63 | 9.59 | 8.59 | 1.523 | 8.761 | met |
+| ff_hot | 10 µs | 0 | 13.46 | 3.456 | 1 | 14.37 | met |
+| ff_hot | 10 µs | 32 | 11.26 | 1.262 | 1.011 | 10.84 | met |
+| ff_hot | 10 µs | 63 | 14.22 | 4.223 | 1.179 | 8.761 | met |
 | ff_hot | 1 ms | 0 | 703.8 | 0 | 1 | 14.37 | met |
 | ff_hot | 1 ms | 32 | 642.5 | 0 | 1 | 10.84 | met |
 | ff_hot | 1 ms | 63 | 593.1 | 0 | 1.009 | 8.761 | met |
