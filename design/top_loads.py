@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from nutrex.extracted import SCALE, capacitors  # noqa: E402
+from nutrex.extracted import SCALE, capacitors, grounded  # noqa: E402
 from nutrex.measure import MeasureError  # noqa: E402
 
 TOP = "nutrex"
@@ -80,21 +80,6 @@ def card_nodes(words: list[str]) -> list[str]:
     raise MeasureError(f"not an element card: {' '.join(words)!r}")
 
 
-def grounds(cards: list[list[str]], roots=("0",)) -> set[str]:
-    """roots and the nodes that resistors of at most 1 ohm tie to them, such as Magic's substrate."""
-    tied, grown = set(roots), True
-    while grown:
-        grown = False
-        for words in cards:
-            if words[0][0] != "r":
-                continue
-            a, b = card_nodes(words)
-            if value(words[3]) <= 1.0 and (a in tied) != (b in tied):
-                tied |= {a, b}
-                grown = True
-    return tied
-
-
 def wiring(text: str) -> tuple[list[str], dict[str, tuple[str, list[str]]]]:
     """(ports, {instance: (cell, nodes)}) of the top cell's wiring."""
     ports, cards = body(text, TOP)
@@ -132,10 +117,10 @@ def pairs(caps, name) -> dict[tuple[str, str], float]:
 
 def leaf_pairs(text: str, cell: str, nodes: list[str]) -> dict[tuple[str, str], float]:
     """A leaf's capacitors on the top's nets, through the nodes its instance is wired to."""
-    ports, cards = body(text, cell)
+    ports, _ = body(text, cell)
     if len(ports) != len(nodes):
         raise MeasureError(f"{cell} has {len(ports)} ports, its instance {len(nodes)} nodes")
-    to_top, ground = dict(zip(ports, nodes)), grounds(cards)
+    to_top, ground = dict(zip(ports, nodes)), grounded(text, cell, ("0",))
 
     def name(node):
         return to_top.get(node) or (GROUND if node in ground else INSIDE)
@@ -164,7 +149,7 @@ def top_names(text: str, ports, instances, expected: int) -> tuple[dict[str, str
     if found != ports:
         problems.append(f"the extraction's ports {found} are not the top wiring's {ports}")
     nets = set(ports) | inner_nets(ports, instances)
-    ground = grounds(cards, ("0", GROUND))
+    ground = grounded(text, TOP, ("0", GROUND))
     prefixes = tuple(f"{inst}{sep}" for inst in instances for sep in "_/")
     names, seen = {}, set()
     for words in cards:

@@ -11,20 +11,31 @@ from nutrex.measure import MeasureError
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15, "a": 1e-18}
 _NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?", re.I)
+_OHMS = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.I)
+# signoff ties a port's second label, and Magic's substrate, to a net through 1 mOhm
+TIE_OHMS = 1e-3
 
 
-def farads(word: str) -> float:
-    match = _NUMBER.fullmatch(word.strip())
+def _quantity(word: str, pattern: re.Pattern, what: str, zero: bool) -> float:
+    match = pattern.fullmatch(word.strip())
     if not match:
-        raise MeasureError(f"capacitance {word!r} is not a number")
+        raise MeasureError(f"{what} {word!r} is not a number")
     value = float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
-    if not math.isfinite(value) or value < 0:
-        raise MeasureError(f"capacitance {word!r} is not a finite positive value")
+    if not math.isfinite(value) or value < 0 or value == 0 and not zero:
+        raise MeasureError(f"{what} {word!r} is not a finite positive value")
     return value
 
 
-def capacitors(text: str, cell: str) -> list[tuple[str, str, float]]:
-    """(node, node, farads) of every capacitor in the one definition of `cell`."""
+def farads(word: str) -> float:
+    return _quantity(word, _NUMBER, "capacitance", zero=True)
+
+
+def ohms(word: str) -> float:
+    return _quantity(word, _OHMS, "resistance", zero=False)
+
+
+def _cards(text: str, cell: str):
+    """(line number, words) of every card in the one definition of `cell`."""
     found, open_, inside, seen = [], False, False, 0
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
@@ -39,16 +50,44 @@ def capacitors(text: str, cell: str) -> list[tuple[str, str, float]]:
             seen += inside
         elif head == ".ends":
             open_ = inside = False
-        elif inside and head[0] == "c":
-            if len(words) != 4:
-                raise MeasureError(f"line {number}: not a capacitor card: {line!r}")
-            found.append((words[1].lower(), words[2].lower(), farads(words[3])))
         elif inside and head.startswith("+"):
             raise MeasureError(f"line {number}: continuation lines are not read: {line!r}")
+        elif inside:
+            found.append((number, words))
     if seen != 1:
         raise MeasureError(f"{seen} definitions of {cell}")
     if open_:
         raise MeasureError("a .subckt has no .ends")
+    return found
+
+
+def grounded(text: str, cell: str, roots=("vss", "0")) -> set[str]:
+    """roots and every node of `cell` tied to them through resistors of at most TIE_OHMS."""
+    ties = []
+    for number, words in _cards(text, cell):
+        if words[0][0].lower() == "r":
+            if len(words) != 4:
+                raise MeasureError(f"line {number}: not a resistor card: {' '.join(words)!r}")
+            if ohms(words[3]) <= TIE_OHMS:
+                ties.append((words[1].lower(), words[2].lower()))
+    found, grew = set(roots), True
+    while grew:
+        grew = False
+        for a, b in ties:
+            if (a in found) != (b in found):
+                found |= {a, b}
+                grew = True
+    return found
+
+
+def capacitors(text: str, cell: str) -> list[tuple[str, str, float]]:
+    """(node, node, farads) of every capacitor in the one definition of `cell`."""
+    found = []
+    for number, words in _cards(text, cell):
+        if words[0][0].lower() == "c":
+            if len(words) != 4:
+                raise MeasureError(f"line {number}: not a capacitor card: {' '.join(words)!r}")
+            found.append((words[1].lower(), words[2].lower(), farads(words[3])))
     return found
 
 

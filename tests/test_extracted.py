@@ -1,7 +1,7 @@
 """Tests of nutrex.extracted."""
 import pytest
 
-from nutrex.extracted import capacitors, coupling, farads, read
+from nutrex.extracted import capacitors, coupling, farads, grounded, ohms, read
 from nutrex.measure import MeasureError
 
 NETLIST = """* cell, extracted by Magic
@@ -66,3 +66,20 @@ def test_garbled_fails(garble):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         read(tmp_path / "nokit.spice", "cell")
+
+
+def test_ohms():
+    assert ohms("1m") == pytest.approx(1e-3)
+    assert ohms("1e15") == pytest.approx(1e15)
+    assert ohms("2k") == pytest.approx(2e3)
+    for word in ("x", "-1", "0", "1mm", ""):
+        with pytest.raises(MeasureError):
+            ohms(word)
+
+
+def test_grounded_ties():
+    text = NETLIST.replace("Rtie0 vss 0 1m", "Rtie0 vss sub 1m\nRleak a 0 1e15")
+    assert grounded(text, "cell") == {"vss", "0", "sub"}
+    assert grounded(text, "cell", ("0",)) == {"0"}
+    with pytest.raises(MeasureError):
+        grounded(text.replace("Rleak a 0 1e15", "Rleak a 0"), "cell")

@@ -9,8 +9,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "wiring.py"
 sys.path.insert(0, str(ROOT / "benches"))
-from wiring import figures, ground_nodes, ohms  # noqa: E402
+from wiring import figures  # noqa: E402
 
+from nutrex.extracted import grounded  # noqa: E402
 from nutrex.measure import MeasureError  # noqa: E402
 
 NETLIST = """* nutrex, extracted by Magic
@@ -55,23 +56,14 @@ def test_factor_two_and_both_orders():
 
 
 def test_substrate_tie():
-    assert ground_nodes(NETLIST) == {"vss", "0", "untied_substrate"}
+    assert grounded(NETLIST, "nutrex") == {"vss", "0", "untied_substrate"}
     # a leak resistor alone does not make a node ground
     loose = NETLIST.replace("Rsubstrate untied_substrate 0 1m\n", "")
-    assert ground_nodes(loose) == {"vss", "0"}
+    assert grounded(loose, "nutrex") == {"vss", "0"}
     assert values(loose)["c_vg_vss_ff"] == pytest.approx(10.0)
     chained = NETLIST.replace("Rsubstrate untied_substrate 0 1m",
                               "Rsubstrate untied_substrate w 1m\nRw w vss 0.001")
     assert values(chained)["c_vg_vss_ff"] == pytest.approx(15.0)
-
-
-def test_ohms():
-    assert ohms("1m") == pytest.approx(1e-3)
-    assert ohms("1e15") == pytest.approx(1e15)
-    assert ohms("2k") == pytest.approx(2e3)
-    for word in ("x", "-1", "0", "1mm", ""):
-        with pytest.raises(MeasureError):
-            ohms(word)
 
 
 @pytest.mark.parametrize("garble", [
