@@ -96,9 +96,9 @@ models, and ``make crossings`` runs outside CI on the same netlists.
      - A .dc temperature sweep can follow the zero-current state.
      - medium
      - accuracy checks every point alive and fails otherwise (nutrex.measure.check_alive).
-     - tests/test_measure.py. The dead-core patch does not fail accuracy, since ngspice's .op
-       finds the live state at the three corners, and it stays a listed miss (signoff/pending,
-       dead-core-accuracy, doc/failures.md note 8).
+     - tests/test_measure.py. On the drawn macro with the dead-core patch, accuracy stops at
+       every corner, at a point in the zero state at tt and ss_cold and on an untrimmable
+       reading at ff_hot (doc/failures.md, note 8).
    * - L4
      - Code 0 or 63 hides an instability or a failed start-up that code 32 does not show.
      - medium

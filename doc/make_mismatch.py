@@ -37,8 +37,8 @@ FIGURES = (
 CELLS = {"ztc": "nutrex_ztc", "rref": "nutrex_rref", "ota": "nutrex_ota",
          "mirror": "nutrex_mirror"}
 
-# whole-macro output_match row (signoff/nutrex.toml), sign-off run with every leaf cell extracted
-MACRO_MATCH_PCT = 0.298
+# whole-macro output_match row (signoff/nutrex.toml), sign-off run on the drawn macro extracted
+MACRO_MATCH_PCT = 0.256
 MACRO_MATCH_SAMPLES = 50
 
 
@@ -231,7 +231,7 @@ def page(blocks: dict, record: Path) -> str:
         f"prints it for the whole macro. The whole macro's mismatch is judged by the trim and "
         "output_match rows of signoff/nutrex.toml. Its output_match row "
         f"read {fmt(MACRO_MATCH_PCT)} % sigma over {MACRO_MATCH_SAMPLES} samples at {CORNER} in "
-        "the sign-off run of 2026-12-25 with every leaf cell extracted, known to about "
+        "the sign-off run of 2026-12-25 on the drawn macro's flat extraction, known to about "
         f"±{fmt(macro_error, 2)} %.",
         "",
         "The mirror's two figures share branch a's devices and correlate, with a coefficient of "

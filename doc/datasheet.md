@@ -186,9 +186,9 @@ corners (`make noise`).
 The specification judges mismatch on the whole macro by two rows, trim (30 samples a corner) and
 output_match (50 samples at tt), both in the table above. The model adds the blocks' own spread
 (doc/mismatch.md, `make mismatch`). Combined by the model's sensitivities, 30 samples of each
-extracted block give outa an untrimmed sigma of 0.97 % at tt and 27 °C, a third of it from the
-OTA's offset (2.07 mV sigma), which the trim removes at 27 °C. The mirror block alone gives outa
-against outb 0.28 % sigma.
+extracted block give outa an untrimmed sigma of 1.01 % at tt and 27 °C. The OTA's offset (2.07 mV
+sigma) makes 30 % of that variance, and the trim removes it at 27 °C. The mirror block alone gives outa
+against outb 0.30 % sigma.
 
 ## Macro
 

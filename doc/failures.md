@@ -63,12 +63,14 @@ estimated wire loads.
 - Attempt 8: attempt 7 on the drawn macro, with the plates resized to its extracted rails. The flat extraction (`signoff extract signoff/nutrex_macro.toml nutrex`) gives 4.76 fF from sa to vss and 2.88 fF from sb to vss. The plates on a and b stay equal, and each size was set in layout/mirror.py and design/gen_arrays.py together and built with `make gds lef` before `signoff sim signoff/nutrex.toml psrr --corner tt,ss_cold,ff_hot -j 2`. Without plates psrr is +45.0, +39.1 and +42.8 dB at tt, ss_cold and ff_hot. Plates of 1.0, 1.25, 1.4, 1.5, 1.6, 1.75, 2.0, 2.5, 3.0 and 3.75 um (2.6 fF at the kit's 1 um least capm width, 3.9, 4.8, 5.5, 6.2, 7.3, 9.3, 14.1, 20.0 and 30.6 fF at tt) give +44.3, +43.9, +43.6, +43.4, +43.1, +42.8, +42.1, +40.5, +38.8 and +36.1 dB at tt, +40.9, +41.7, +42.2, +42.6, +42.9, +43.5, +44.2, +43.6, +40.4 and +35.4 dB at ss_cold, and +42.7, +42.6, +42.5, +42.5, +42.4, +42.3, +42.2, +41.9, +41.5 and +40.7 dB at ff_hot. tt and ff_hot fall as the plates grow, while ss_cold rises up to 2 um, where the plates make up for vcas as in attempt 7. So the worst corner is best at 1.5 um, +42.5 dB at ff_hot, against +41.7 dB at 1.25 um and +42.4 dB at 1.6 um. The vdd column of each bottom plate now stands at the plate's outer edge, since at 1.5 to 2.5 um past the gap it missed plates under 1.3 um. With 1.5 um plates the phase margin is 78.1-78.2, 74.1-74.8 and 83.4-83.8 degrees, f_u 262-341, 366-499 and 106-134 kHz and T0 84.1-84.6, 82.3-83.0 and 79.0 dB, from the loop bench's own copy of the top, which wires the leaves with each leaf's own extraction. t_settle is 11.8-13.0, 12.8-13.2 and 11.3-14.2 us with peak over final at most 1.53, 1.46 and 1.18. The output is 9.716-9.722 uA at code 32 at tt, 9.045-9.066 at ss_cold and 10.84 at ff_hot, and the supply current 16.5 uA at tt. The mirror's own ratio row gives 0.32, 0.79 and 0.21 %. Accuracy, TCeff, trim and match were not run. Runs: `signoff sim signoff/nutrex.toml BENCH --corner C` for psrr, loop, startup and function at tt, ss_cold and ff_hot and supply at tt, `signoff run signoff/nutrex_mirror.toml` and `signoff run signoff/nutrex_macro.toml`.
 - Status: attempt 8 is built and adopted. With every leaf cell extracted and the plates of attempt 7 (`signoff run signoff/nutrex.toml`) psrr was +45.9, +42.4 and +43.8 dB at tt, ss_cold and ff_hot, and every adoption margin held: phase margin 77.7, 73.2 and 83.3 degrees, t_settle 13.0, 13.2 and 14.2 us with the start-up cell of note 20, 16.5 uA of supply current at tt, accuracy 1.66, 1.17 and 2.04 %, TCeff 97.8, 144.1 and 152.3 ppm/C and trim 0.52, 0.62 and 0.44 % over 30 samples. The extracted cells read higher than the schematic's +43.2, +39.8 and +43.4 dB. On the drawn macro those plates overcancel the extracted rails' capacitance to vss. The plates of 1.5 um of attempt 8 give +43.4, +42.6 and +42.5 dB there, over the 30 dB stretch row and the 35 dB target, and with them `signoff run signoff/nutrex.toml` on the drawn macro gives accuracy 1.66, 1.17 and 2.05 %, TCeff 97.8, 144.1 and 152.3 ppm/C, trim 0.66, 0.54 and 0.49 % over 30 samples and output match 0.26 % sigma over 50 samples at tt. vcas still carries 1.7 % of the ripple at ss_cold against its 0.3 % line (note 18).
 
-## 8. The dead core is not caught by the accuracy bench
+## 8. The dead core was not caught by the accuracy bench
 
 - Run: the dead-core patch (tests/faults/dead-core.patch) on a copy; the startup bench there, and the accuracy bench there at tt.
 - Seen: ngspice's operating point finds the working state even with the start-up circuit removed (the startup bench's .op currents on the copy: 12.998, 9.809 and 7.936 uA at codes 0, 32 and 63, tt). The accuracy bench starts every sweep from an op, so it measures the live circuit: on the copy at tt it gave the same figures as the product (code 30, 17.02 %, 1400 ppm/C, 0.172 %/V; `signoff sim signoff/nutrex.toml accuracy --corner tt` in the patched copy). The startup bench (t_settle 60 us, never settled) and the supply bench (no idd_ua) do catch the fault.
 - Status: a listed miss (signoff/pending, key dead-core-accuracy). The fault entries aim the patch at startup and supply only.
 - With the one-stage loop the patched copy never starts in either transient. The startup bench gives 60 us at every code and the supply bench prints no idd_ua at tt, ss_cold and ff_hot, while the startup bench's .op still finds the working state at tt and ss_cold (`signoff sim signoff/nutrex.toml startup supply --corner tt,ss_cold,ff_hot --schematic` in the patched copy). The fault dead_core_supply, a listed miss with the two-stage OTA, now fails its row.
+
+- On the drawn macro (note 22) the patch leaves the start-up cell unplaced, and the accuracy bench stops at every corner: at tt and ss_cold a point of the sweep at 1.62 V lies in the zero state (40 and 65 C, outa 2.0e-11 and 4.6e-11 A), and at ff_hot the reading at 27 C is 1.7e-11 A, which no code trims (`signoff sim signoff/nutrex.toml accuracy` at tt, ss_cold and ff_hot in the patched copy). The listed miss is closed. A bench that stops gives its row no value, which signoff's fault check does not count as a catch, so the fault entries still aim the patch at startup and supply.
 
 ## 9. Start-up beyond 20 us at ff_hot once the core moved
 

@@ -7,23 +7,23 @@ The sensitivities are the model's at tt, 27 °C and 1.8 V, at the record's code 
 
 | Block | Figure | Sigma | Sensitivity of outa | Part of outa's sigma | Share |
 |---|---|---|---|---|---|
-| ZTC cell, a current at fixed voltage | ztc.i_a_ua | 1.94 % | −0.241 | 0.468 % | 23.4 % |
+| ZTC cell, a current at fixed voltage | ztc.i_a_ua | 1.94 % | −0.241 | 0.468 % | 21.4 % |
 | ZTC cell, b current (replica) at fixed voltage | ztc.i_b_ua | 0.0113 % | 0.0264 | 0.000299 % | below 0.1 % |
-| Reference resistor | rref.r_cell_27_kohm | 0.159 % | −1.21 | 0.193 % | 4.0 % |
-| OTA input offset | ota.vos_mv | 2.07 mV | −2.70 per V | 0.559 % | 33.4 % |
-| Mirror, branch b over branch a | mirror.ib_ua / 5 µA | 0.379 % | −1.24 | 0.469 % | 23.6 % |
-| Mirror, outa over branch a | mirror.ratio_a | 0.381 % | 1.00 | 0.381 % | 15.6 % |
+| Reference resistor | rref.r_cell_27_kohm | 0.159 % | −1.21 | 0.193 % | 3.6 % |
+| OTA input offset | ota.vos_mv | 2.07 mV | −2.70 per V | 0.559 % | 30.5 % |
+| Mirror, branch b over branch a | mirror.ib_ua / 5 µA | 0.440 % | −1.24 | 0.546 % | 29.1 % |
+| Mirror, outa over branch a | mirror.ratio_a | 0.397 % | 1.00 | 0.397 % | 15.4 % |
 
 | Result | Sigma |
 |---|---|
-| outa, untrimmed, tt, 27 °C | 0.967 % |
-| outa against outb | 0.280 % |
+| outa, untrimmed, tt, 27 °C | 1.01 % |
+| outa against outb | 0.301 % |
 
 The OTA's offset makes the largest part. The production trim reads outa at 27 °C, so it takes outa's spread out at that temperature to within its step. It scales both outputs together, so it leaves the spread of outa against outb.
 
-The figure of outa against outb is the mirror block's 100·(outa − outb)/mean over its samples, with outa = ratio_a·5 µA and outb = ratio_b·ib, as the output match bench prints it for the whole macro. The whole macro's mismatch is judged by the trim and output_match rows of signoff/nutrex.toml. Its output_match row read 0.298 % sigma over 50 samples at tt in the sign-off run of 2026-12-25 with every leaf cell extracted, known to about ±10 %.
+The figure of outa against outb is the mirror block's 100·(outa − outb)/mean over its samples, with outa = ratio_a·5 µA and outb = ratio_b·ib, as the output match bench prints it for the whole macro. The whole macro's mismatch is judged by the trim and output_match rows of signoff/nutrex.toml. Its output_match row read 0.256 % sigma over 50 samples at tt in the sign-off run of 2026-12-25 on the drawn macro's flat extraction, known to about ±10 %.
 
-The mirror's two figures share branch a's devices and correlate, with a coefficient of 0.69 over these samples. Taken together in each sample they make 0.344 % of outa's sigma in place of 0.605 % apart, which gives outa 0.829 % in place of 0.967 %.
+The mirror's two figures share branch a's devices and correlate, with a coefficient of 0.71 over these samples. Taken together in each sample they make 0.383 % of outa's sigma in place of 0.675 % apart, which gives outa 0.846 % in place of 1.01 %.
 
 The replica's sigma is small because the kit's nfet_01v8 model draws mismatch on its threshold only, and the replica's current is its junction's. The OTA bench holds its inputs at 0.75 V, where the core holds a at 0.632 V at 27 °C.
 
@@ -35,9 +35,9 @@ Each block runs 30 mismatch samples at tt, 27 °C, with the kit's mismatch on an
 
 | Block | Command | Finished |
 |---|---|---|
-| nutrex_ztc | `signoff sim signoff/nutrex_ztc.toml ztc --corner tt --samples 30 -j 2 --out build/mismatch/ztc` | 2026-12-25 10:45 UTC |
-| nutrex_rref | `signoff sim signoff/nutrex_rref.toml rref --corner tt --samples 30 -j 2 --out build/mismatch/rref` | 2026-12-25 10:45 UTC |
-| nutrex_ota | `signoff sim signoff/nutrex_ota.toml ota --corner tt --samples 30 -j 2 --out build/mismatch/ota` | 2026-12-25 10:45 UTC |
-| nutrex_mirror | `signoff sim signoff/nutrex_mirror.toml mirror --corner tt --samples 30 -j 2 --out build/mismatch/mirror` | 2026-12-25 10:45 UTC |
+| nutrex_ztc | `signoff sim signoff/nutrex_ztc.toml ztc --corner tt --samples 30 -j 2 --out build/mismatch/ztc` | 2026-12-25 14:42 UTC |
+| nutrex_rref | `signoff sim signoff/nutrex_rref.toml rref --corner tt --samples 30 -j 2 --out build/mismatch/rref` | 2026-12-25 14:42 UTC |
+| nutrex_ota | `signoff sim signoff/nutrex_ota.toml ota --corner tt --samples 30 -j 2 --out build/mismatch/ota` | 2026-12-25 14:43 UTC |
+| nutrex_mirror | `signoff sim signoff/nutrex_mirror.toml mirror --corner tt --samples 30 -j 2 --out build/mismatch/mirror` | 2026-12-25 14:43 UTC |
 
-The sensitivities come from the model bench's record at tt (build/model/spec/model/tt/record/model), written 2026-12-25 10:43 UTC. This page is written by `python3 doc/make_mismatch.py` with the four run folders and the record.
+The sensitivities come from the model bench's record at tt (build/model/spec/model/tt/record/model), written 2026-12-25 14:42 UTC. This page is written by `python3 doc/make_mismatch.py` with the four run folders and the record.

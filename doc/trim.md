@@ -89,7 +89,7 @@ predicted_ua and step_pct raise TrimError itself for a code they have no value f
 
 The function bench runs the macro without mismatch at codes 32, 0 and 63 with both outputs at
 0.2 V and at 1.1 V. The figures below come from the function bench of `signoff run
-signoff/nutrex.toml` of 2026-12-25, with every leaf cell extracted from its layout. Each ratio is
+signoff/nutrex.toml` of 2026-12-25, on the drawn macro's flat extraction. Each ratio is
 outa at code 0 or 63 over outa at code 32 at the same output voltage. The law gives 130/98 =
 1.3265 and 130/161 = 0.8075.
 
@@ -110,5 +110,5 @@ unit mismatch and the shift of V_GS with the code. At ss_cold, 1.62 V and −40 
 and 1.8 V, where the trim is made.
 
 The trim bench of the same run trims 30 mismatch samples a corner at 27 °C and 1.8 V with
-code_for and measures outa again. Its worst errors are 0.519 %, 0.616 % and 0.444 % at tt,
+code_for and measures outa again. Its worst errors are 0.659 %, 0.545 % and 0.487 % at tt,
 ss_cold and ff_hot, against the limit of 1 %.
