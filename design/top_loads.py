@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from nutrex import extracted  # noqa: E402
 from nutrex.extracted import SCALE, capacitors, grounded  # noqa: E402
 from nutrex.measure import MeasureError  # noqa: E402
 
@@ -42,30 +43,8 @@ def value(word: str) -> float:
 
 def body(text: str, cell: str) -> tuple[list[str], list[list[str]]]:
     """(ports, cards) of the one definition of cell, in lower case, comments dropped."""
-    ports, cards, open_, inside, seen = [], [], False, False, 0
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = re.split(r"\s[$;]", raw, maxsplit=1)[0].strip().lower()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        if words[0] == ".subckt":
-            if open_:
-                raise MeasureError(f"line {number}: .subckt inside another")
-            open_, inside = True, words[1:2] == [cell]
-            if inside:
-                seen += 1
-                ports = [w for w in words[2:] if "=" not in w and w != "params:"]
-        elif words[0] == ".ends":
-            open_ = inside = False
-        elif inside and words[0].startswith("+"):
-            raise MeasureError(f"line {number}: continuation lines are not read: {line!r}")
-        elif inside:
-            cards.append(words)
-    if seen != 1:
-        raise MeasureError(f"{seen} definitions of {cell}")
-    if open_:
-        raise MeasureError("a .subckt has no .ends")
-    return ports, cards
+    ports, cards = extracted.body(text, cell)
+    return ports, [words for _, words in cards]
 
 
 def card_nodes(words: list[str]) -> list[str]:

@@ -34,23 +34,25 @@ def ohms(word: str) -> float:
     return _quantity(word, _OHMS, "resistance", zero=False)
 
 
-def _cards(text: str, cell: str):
-    """(line number, words) of every card in the one definition of `cell`."""
-    found, open_, inside, seen = [], False, False, 0
+def body(text: str, cell: str) -> tuple[list[str], list[tuple[int, list[str]]]]:
+    """(ports, (line number, words) of each card) of the one definition of `cell`, in lower
+    case, comments dropped."""
+    ports, found, open_, inside, seen = [], [], False, False, 0
     for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
+        line = re.split(r"\s[$;]", raw, maxsplit=1)[0].strip().lower()
         if not line or line.startswith("*"):
             continue
         words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
+        if words[0] == ".subckt":
             if open_:
                 raise MeasureError(f"line {number}: .subckt inside another")
-            open_, inside = True, words[1:2] == [cell]
-            seen += inside
-        elif head == ".ends":
+            open_, inside = True, words[1:2] == [cell.lower()]
+            if inside:
+                seen += 1
+                ports = [w for w in words[2:] if "=" not in w and w != "params:"]
+        elif words[0] == ".ends":
             open_ = inside = False
-        elif inside and head.startswith("+"):
+        elif inside and words[0].startswith("+"):
             raise MeasureError(f"line {number}: continuation lines are not read: {line!r}")
         elif inside:
             found.append((number, words))
@@ -58,18 +60,18 @@ def _cards(text: str, cell: str):
         raise MeasureError(f"{seen} definitions of {cell}")
     if open_:
         raise MeasureError("a .subckt has no .ends")
-    return found
+    return ports, found
 
 
 def grounded(text: str, cell: str, roots=("vss", "0")) -> set[str]:
     """roots and every node of `cell` tied to them through resistors of at most TIE_OHMS."""
     ties = []
-    for number, words in _cards(text, cell):
-        if words[0][0].lower() == "r":
+    for number, words in body(text, cell)[1]:
+        if words[0][0] == "r":
             if len(words) != 4:
                 raise MeasureError(f"line {number}: not a resistor card: {' '.join(words)!r}")
             if ohms(words[3]) <= TIE_OHMS:
-                ties.append((words[1].lower(), words[2].lower()))
+                ties.append((words[1], words[2]))
     found, grew = set(roots), True
     while grew:
         grew = False
@@ -83,11 +85,11 @@ def grounded(text: str, cell: str, roots=("vss", "0")) -> set[str]:
 def capacitors(text: str, cell: str) -> list[tuple[str, str, float]]:
     """(node, node, farads) of every capacitor in the one definition of `cell`."""
     found = []
-    for number, words in _cards(text, cell):
-        if words[0][0].lower() == "c":
+    for number, words in body(text, cell)[1]:
+        if words[0][0] == "c":
             if len(words) != 4:
                 raise MeasureError(f"line {number}: not a capacitor card: {' '.join(words)!r}")
-            found.append((words[1].lower(), words[2].lower(), farads(words[3])))
+            found.append((words[1], words[2], farads(words[3])))
     return found
 
 
