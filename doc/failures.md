@@ -180,3 +180,12 @@ estimated wire loads.
 - Cause: the patches edited ip/nutrex.spice, which only LVS reads once every deck that instantiates nutrex runs the macro's flat extraction. The replica patch made that LVS fail, so the extraction named the inner nets by their places, and the noise deck's nodeset on xdut.vg, xdut.a and xdut.b named nodes that no longer existed.
 - Fix: both patches now change layout/top.py, and their fault entries rebuild the macro. dead-core.patch leaves the start-up cell unplaced, and replica-body-on-a.patch leads the strap from the ZTC cell's b ring onto the a track. The noise and psrr decks lose their nodeset, which gave the same figures without it (43.372 dB and 2.588 nA rms at tt, `signoff sim signoff/nutrex.toml psrr` and `noise --corner tt`).
 - Status: on a patched copy the start-up bench gives 60 µs, its stop time, the supply bench prints no idd_ua at tt (`signoff run signoff/nutrex.toml --only faults`), and the model bench gives model_err_pct 24.76, 29.19 and 20.62 % at tt, ss_cold and ff_hot (`signoff sim signoff/nutrex.toml model` on the patched copy).
+
+## 23. Supply rejection and start-up away from the three corners
+
+- Run: the psrr deck with both outputs and the code as parameters, and the startup and op decks as built, by `signoff sim signoff/nutrex.toml BENCH --corner C --at vdd=V --at temp=T` on the extracted macro (op on the schematic). For ff with nominal res and cap, a corner of 1.98 V and −40 C was added to a copy of crossings/crossings.toml.
+- Seen, supply rejection: at ss with res and cap high, 1.62 V and 105 C, code 20, psrr_1mhz reads 42.53 dB with the outputs at 0.65 V and 28.02 dB at 1.1 V. At tt, code 28, it reads 39.17 dB at 1.0 V and 29.64 dB at 1.1 V. At ss_cold, code 20, the 10 Hz figure falls from 38.97 dB at 0.65 V to 33.07 dB at 1.1 V, 2.2 %/V, and at 1.1 V outa's .op rises from 9.9488 to 9.9524 uA between 1.62 and 1.64 V, a local slope of 1.8 %/V.
+- Seen, start-up: at ss with res and cap high, 1.62 V and 105 C, t_settle is 20.08, 19.08 and 14.13 us at codes 0, 32 and 63. At ff with res and cap low, 1.98 V and −40 C, the peak over final is 1.21, 1.59 and 1.92.
+- Seen, start-up cell: at ff with nominal res and cap, 1.98 V and −40 C, st stays at 0.67 V at code 56 and 0.84 V at code 63, and outa's .op is 7.91 and 7.90 uA. With res and cap high st is 0.81 V at code 40. The start-up bench there reports its stop time, since code 63's .op lies 5.4 % above the trim law, and outa at code 63 swings from 7.47 to 8.66 uA between 40 and 60 us. At the trim codes of those two processes, 19 and 3 from readings of 9.023 and 7.774 uA, st is below 0.1 uV.
+- Cause: at 1.62 V and 105 C vcas sits at 0.17 V, so with an output at 1.1 V the output cascode has 0.141 V of V_SD against a V_DSsat of 0.165 V and no longer isolates the output (op, ss with res and cap high, code 32). The start-up sink of eleven L = 18 um nfets grows with fast transistors, high supply and cold, while the sensed copy of the branch falls as 1/(98 + c) with the code, so at high codes the sink outweighs the copy at the working point.
+- Status: no row that signoff judges is missed, and supply_sensitivity, taken between 1.62 and 1.98 V, holds. The misses are on signoff/pending (range-psrr-1mhz, range-startup-slow-hot, range-startup-high-codes), and the datasheet states where each figure holds.
