@@ -183,9 +183,10 @@ estimated wire loads.
 
 ## 23. Supply rejection and start-up away from the three corners
 
-- Run: the psrr deck with both outputs and the code as parameters, and the startup and op decks as built, by `signoff sim signoff/nutrex.toml BENCH --corner C --at vdd=V --at temp=T` on the extracted macro (op on the schematic). For ff with nominal res and cap, a corner of 1.98 V and −40 C was added to a copy of crossings/crossings.toml.
+- Run: `signoff sim signoff/nutrex.toml BENCH --corner C --at vdd=V --at temp=T` on the extracted macro (op on the schematic), with the startup and op decks as built and, for psrr, an uncommitted copy of its deck with the outputs' voltage and the code as parameters. For ff with nominal res and cap, the same decks ran on a copy of crossings/crossings.toml with a corner of 1.98 V and −40 C added.
 - Seen, supply rejection: at ss with res and cap high, 1.62 V and 105 C, code 20, psrr_1mhz reads 42.53 dB with the outputs at 0.65 V and 28.02 dB at 1.1 V. At tt, code 28, it reads 39.17 dB at 1.0 V and 29.64 dB at 1.1 V. At ss_cold, code 20, the 10 Hz figure falls from 38.97 dB at 0.65 V to 33.07 dB at 1.1 V, 2.2 %/V, and at 1.1 V outa's .op rises from 9.9488 to 9.9524 uA between 1.62 and 1.64 V, a local slope of 1.8 %/V.
 - Seen, start-up: at ss with res and cap high, 1.62 V and 105 C, t_settle is 20.08, 19.08 and 14.13 us at codes 0, 32 and 63. At ff with res and cap low, 1.98 V and −40 C, the peak over final is 1.21, 1.59 and 1.92.
 - Seen, start-up cell: at ff with nominal res and cap, 1.98 V and −40 C, st stays at 0.67 V at code 56 and 0.84 V at code 63, and outa's .op is 7.91 and 7.90 uA. With res and cap high st is 0.81 V at code 40. The start-up bench there reports its stop time, since code 63's .op lies 5.4 % above the trim law, and outa at code 63 swings from 7.47 to 8.66 uA between 40 and 60 us. At the trim codes of those two processes, 19 and 3 from readings of 9.023 and 7.774 uA, st is below 0.1 uV.
 - Cause: at 1.62 V and 105 C vcas sits at 0.17 V, so with an output at 1.1 V the output cascode has 0.141 V of V_SD against a V_DSsat of 0.165 V and no longer isolates the output (op, ss with res and cap high, code 32). The start-up sink of eleven L = 18 um nfets grows with fast transistors, high supply and cold, while the sensed copy of the branch falls as 1/(98 + c) with the code, so at high codes the sink outweighs the copy at the working point.
-- Status: no row that signoff judges is missed, and supply_sensitivity, taken between 1.62 and 1.98 V, holds. The misses are on signoff/pending (range-psrr-1mhz, range-startup-slow-hot, range-startup-high-codes), and the datasheet states where each figure holds.
+- Fix: none built. The datasheet states where each figure holds.
+- Status: no row that signoff judges is missed, and supply_sensitivity, taken between 1.62 and 1.98 V, holds. The misses are on signoff/pending (range-psrr-1mhz, range-startup-slow-hot, range-startup-high-codes).
